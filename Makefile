@@ -1,0 +1,30 @@
+# punkel: benches, own tests and sign-off
+
+CORNER ?= tt
+RANGE ?= H
+CONFIG := signoff/punkel.toml
+JOBS ?= $(shell nproc)
+
+# each bench holds both ranges where both apply; ripple and noise are range H only
+BENCHES_H := negr osc ibias ripple start stab noise
+BENCHES_L := negr osc ibias start stab
+CORNERS_tt := tt
+CORNERS_ss := ss_cold,ss_hot
+CORNERS_ff := ff_cold,ff_hot
+CORNERS_ss_cold := ss_cold
+CORNERS_ss_hot := ss_hot
+CORNERS_ff_cold := ff_cold
+CORNERS_ff_hot := ff_hot
+
+.PHONY: sim test layout lvs pex model
+
+sim:
+	@test -n "$(CORNERS_$(CORNER))" || { echo "make sim: unknown corner '$(CORNER)' (tt, ss, ff, ss_cold, ss_hot, ff_cold, ff_hot)" >&2; exit 2; }
+	@test -n "$(BENCHES_$(RANGE))" || { echo "make sim: unknown range '$(RANGE)' (H or L)" >&2; exit 2; }
+	signoff sim $(CONFIG) $(BENCHES_$(RANGE)) --corner $(CORNERS_$(CORNER)) --samples 0 -j $(JOBS) --out build/sim/$(CORNER)_$(RANGE)
+
+test:
+	@bash tests/run.sh
+
+layout lvs pex model:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2

@@ -1,0 +1,51 @@
+* punkel ibias: quiescent supply current against VDD, motional arm removed
+.include ../cells/punkel.spice
+.include iref.inc
+
+* bench defaults
+.param vdd=1.2
+.param xrange=1
+
+* 1.08 V held 40 us, ramped in 1 us, 1.32 V held 40 us; read at 20 and 40 us into each level
+Vsupply supply 0 pwl(0 1.08 40u 1.08 41u 1.32 81u 1.32)
+Rsupply supply VDD 0.5
+Vidd VDD VDDDUT 0
+Xref VDD VDDDUT 0 IREF iref_source
+* static pins tied to the swept supply through 1 kohm
+Ren VDD EN 1k
+Rrangehigh VDD RANGE {xrange > 0.5 ? 1k : 1t}
+Rrangelow RANGE 0 {xrange > 0.5 ? 1t : 1k}
+
+Xdut VDDDUT 0 XIN XOUT IREF EN RANGE CLK punkel
+
+* crystal with its motional arm removed: C0 stays, so the bias loop sees its real load
+C0 XIN XOUT 3p
+Cpadin XIN 0 1p
+Cpadout XOUT 0 1p
+Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
+Cwclk CLK 0 20f
+Cbufload clkbuf 0 5f
+
+.option method=trap noinit
+.save i(Vidd) v(XIN)
+
+.control
+foreach range 1 0
+  alterparam xrange = $range
+  reset
+  tran 10n 81u 0 10n
+  meas tran low_short avg i(Vidd) from=19u to=20u
+  meas tran low_long avg i(Vidd) from=39u to=40u
+  meas tran high_short avg i(Vidd) from=60u to=61u
+  meas tran high_long avg i(Vidd) from=80u to=81u
+  let change_short = abs(high_short/low_short - 1)*100
+  let change_long = abs(high_long/low_long - 1)*100
+  echo "change_pct = $&change_short"
+  echo "change_pct = $&change_long"
+  let agree = abs(change_long - change_short)
+  let idle_ua = low_long*1e6
+  echo "change_agree_pct_$range = $&agree"
+  echo "idle_ua_$range = $&idle_ua"
+end
+.endc
+.end

@@ -1,0 +1,47 @@
+* punkel negr: small-signal negative resistance at the crystal port
+.include ../cells/punkel.spice
+.include iref.inc
+
+* bench defaults; signoff sets vdd per corner
+.param vdd=1.2
+.param xrange=1
+
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 0.5
+Xref VDD VDD 0 IREF iref_source
+Ven endrv 0 {vdd}
+Ren endrv EN 1k
+Vrange rangedrv 0 {xrange*vdd}
+Rrange rangedrv RANGE 1k
+
+Xdut VDD 0 XIN XOUT IREF EN RANGE CLK punkel
+
+* crystal port: shunt capacitance only, test current across it
+C0 XIN XOUT 3p
+Cpadin XIN 0 1p
+Cpadout XOUT 0 1p
+Itest XOUT XIN dc 0 ac 1
+Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
+Cwclk CLK 0 20f
+Cbufload clkbuf 0 5f
+
+.control
+* cases: range H at 32 MHz, range L at 8 MHz; slicer held balanced, then latched
+foreach case 1 2
+  if $case = 1
+    alterparam xrange = 1
+    set fx = 32e6
+    set name = rneg_h
+  else
+    alterparam xrange = 0
+    set fx = 8e6
+    set name = rneg_l
+  end
+  reset
+  ac lin 1 $fx $fx
+  let z = v(XIN) - v(XOUT)
+  let rneg = -real(z)
+  echo "$name = $&rneg"
+end
+.endc
+.end

@@ -1,0 +1,149 @@
+* punkel osc: whole oscillator on the four bench crystals, motional charge preset
+.include ../cells/punkel.spice
+.include iref.inc
+.include xtal.inc
+.include preset.inc
+
+* bench defaults; signoff sets vdd per corner
+.param vdd=1.2
+.param xrange=1 xlm=4.1224m xcm=6f xrm=40 xvx=0.5
+
+* supply with its meter, reference and static pins
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 0.5
+Vidd VDD VDDDUT 0
+Xref VDD VDDDUT 0 IREF iref_source
+Ven endrv 0 {vdd}
+Ren endrv EN 1k
+Vrange rangedrv 0 {xrange*vdd}
+Rrange rangedrv RANGE 1k
+
+Xdut VDDDUT 0 XIN XOUT IREF EN RANGE CLK punkel
+
+* crystal, pads and board, clock load
+Xxtal XIN XOUT crystal lm={xlm} cm={xcm} rm={xrm} c0=3p vx={xvx}
+Cpadin XIN 0 1p
+Cpadout XOUT 0 1p
+Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
+Cwclk CLK 0 20f
+Cbufload clkbuf 0 5f
+
+.option method=trap noinit
+.save v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3)
+
+.control
+* cases 1 to 4: 32, 16, 8 and 4 MHz; crystal frequency, Lm, Cm, ESR, range, growth window start, end
+foreach case 1 2 3 4
+  if $case = 1
+    set fx = 32e6
+    set lm = 4.1224e-3
+    set cm = 6e-15
+    set rm = 40
+    set rg = 1
+    set ta = 3e-6
+    set tb = 8e-6
+  end
+  if $case = 2
+    set fx = 16e6
+    set lm = 12.368e-3
+    set cm = 8e-15
+    set rm = 40
+    set rg = 1
+    set ta = 3e-6
+    set tb = 8e-6
+  end
+  if $case = 3
+    set fx = 8e6
+    set lm = 32.98e-3
+    set cm = 12e-15
+    set rm = 150
+    set rg = 0
+    set ta = 4e-6
+    set tb = 14e-6
+  end
+  if $case = 4
+    set fx = 4e6
+    set lm = 131.9e-3
+    set cm = 12e-15
+    set rm = 150
+    set rg = 0
+    set ta = 4e-6
+    set tb = 14e-6
+  end
+
+  alterparam xlm = $lm
+  alterparam xcm = $cm
+  alterparam xrm = $rm
+  alterparam xrange = $rg
+  if $rg = 1
+    alterparam xvx = 'vx_h'
+  else
+    alterparam xvx = 'vx_l'
+  end
+  reset
+
+  op
+  set xin_op = $&v(XIN)
+  set xout_op = $&v(XOUT)
+
+  let tstep = 1/$fx/64
+  let tend = $tb + 2/$fx
+  tran $&tstep $&tend 0 $&tstep
+  let period = 1/$fx
+
+  * the preset holds: pins at t = 0 as in .op, motional amplitude as preset
+  let vcm = v(xxtal.m2) - v(xxtal.m3)
+  let xin_t0_err_mv = (v(XIN)[0] - $xin_op)*1000
+  let xout_t0_err_mv = (v(XOUT)[0] - $xout_op)*1000
+  let t10 = 10*period
+  meas tran vcm_first max vcm from=0 to=$&t10
+  let preset_err_pct = (vcm_first/abs(vcm[0]) - 1)*100
+  print xin_t0_err_mv xout_t0_err_mv preset_err_pct
+
+  * envelope growth from two windows of two cycles each
+  let wa = $ta + 2*period
+  let wb = $tb + 2*period
+  meas tran amp_a max vcm from=$ta to=$&wa
+  meas tran amp_b max vcm from=$tb to=$&wb
+  let rate = ln(amp_b/amp_a)/($tb - $ta)/1000
+  if $case = 1
+    echo "growth = $&rate"
+  end
+  if $case = 3
+    echo "growth = $&rate"
+  end
+  if $case = 2
+    echo "growth_16m = $&rate"
+  end
+  if $case = 4
+    echo "growth_4m = $&rate"
+  end
+
+  * duty and supply current over three cycles at the end
+  let clkmid = v(CLK) - v(VDD)/2
+  let tlate = $tb - 4*period
+  meas tran rise1 when clkmid=0 rise=1 td=$&tlate
+  meas tran fall1 when clkmid=0 fall=1 td=$&rise1
+  meas tran rise4 when clkmid=0 rise=4 td=$&tlate
+  let duty = (fall1 - rise1)/((rise4 - rise1)/3)*100
+  echo "duty = $&duty"
+  meas tran idd_avg avg i(Vidd) from=$&rise1 to=$&rise4
+  let idd = idd_avg*1e6
+  if $case = 1
+    echo "idd_h = $&idd"
+  end
+  if $case = 3
+    echo "idd_l = $&idd"
+  end
+
+  * pin cycle averages at the end, and the pin amplitude there
+  meas tran xin_avg avg v(XIN) from=$&rise1 to=$&rise4
+  meas tran xout_avg avg v(XOUT) from=$&rise1 to=$&rise4
+  meas tran xin_pp pp v(XIN) from=$&rise1 to=$&rise4
+  meas tran xout_pp pp v(XOUT) from=$&rise1 to=$&rise4
+  let xin_shift_mv = (xin_avg - $xin_op)*1000
+  let xout_shift_mv = (xout_avg - $xout_op)*1000
+  print xin_shift_mv xout_shift_mv xin_pp xout_pp
+end
+.endc
+.end

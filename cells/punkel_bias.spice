@@ -1,0 +1,76 @@
+* punkel_bias: IREF mirror, cascode gate replicas and slicer bias
+
+.subckt punkel_bias VDD VSS IREF EN IBP VCN VCP VBN
+
+* enable inverter
+XENBP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum logic
+XENBN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum logic
+
+* reference input, 10 uA
+XSW IREF EN REFT VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ low drop at 10 uA
+XSWP IREF ENB REFT VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ passes the pin near 0.75 V at ss_cold
+XREFDN REFT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ inside the switch, so the pin stays open
+XRC REFT REFT REF VSS sg13_lv_nmos w=64u l=1u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u $ four unit cascodes, wide for a low pin voltage
+XRB RX REF VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ four unit bottoms, run in triode
+XRT REF REF RX VSS sg13_lv_nmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u $ four unit tops, 16x bottom W/L
+
+* mirror gate filters
+XRF REF GN VSS rhigh w=0.5e-6 l=92.6e-6 b=0 $ 0.3 Mohm with 2 pF, 0.3 MHz corner
+XCGN GN VSS cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF
+XGNDN GN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds mirror off
+XRFC REFT GC VSS rhigh w=0.5e-6 l=92.6e-6 b=0 $ as XRF
+XCGC GC VSS cap_cmim w=36.5e-6 l=36.5e-6 $ as XCGN
+XGCDN GC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds mirror off
+
+* NMOS mirror outputs, 2.5 uA a unit
+XIB IX GN VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ four units for 10 uA
+XIT IY GN IX VSS sg13_lv_nmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u $ four units for 10 uA
+XIC IBP GC IY VSS sg13_lv_nmos w=64u l=1u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u $ as XRC, so the drains below match
+XKDB KX0 GN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ unit bottom
+XKDT KY0 GN KX0 VSS sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ unit top
+XKDC DP GC KY0 VSS sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ unit cascode, as XRC
+
+* VCP and MN sinks
+* These have no room for a cascode. MN does not move with VDD, and the VCP sink
+* gets a long top device so that its share of the VDD change stays small.
+XKPB KX1 GN VSS VSS sg13_lv_nmos w=3.3u l=2u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u $ narrower, matches XP4 with the long top
+XKPT VCP GN KX1 VSS sg13_lv_nmos w=52u l=2u ng=8 ad=9.88p as=11.83p pd=55.04u ps=68.64u $ long for output resistance
+XKNB KX2 GN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ unit bottom
+XKNT MN GN KX2 VSS sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ unit top, takes back the XP2 current
+
+* PMOS source replica, gate line DP
+XPR DP DP VDD VDD sg13_lv_pmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ leg source density after the divider share
+XRPA VDD MP VSS rhigh w=0.5e-6 l=92.6e-6 b=0 $ equal halves put MP at half the Vsg
+XRPB MP DP VSS rhigh w=0.5e-6 l=92.6e-6 b=0 $ as XRPA, under 1 uA
+XDPUP DP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds sources off
+XCDP VDD DP cap_cmim w=20e-6 l=20e-6 $ 0.6 pF to VDD
+
+* VCP replica
+XP4 MP DP VDD VDD sg13_lv_pmos w=2.857u l=1u ng=1 ad=0.9714p as=0.9714p pd=6.394u ps=6.394u $ leg density, supplies XPCR so the divider stays unloaded
+XPCR VCP VCP MP VDD sg13_lv_pmos w=2.857u l=0.5u ng=1 ad=0.9714p as=0.9714p pd=6.394u ps=6.394u $ leg cascode density, source at MP
+XVCPUP VCP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds cascodes off
+XCVCP VDD VCP cap_cmim w=20e-6 l=20e-6 $ 0.6 pF to VDD
+
+* cascoded PMOS sources
+XP1 S1 DP VDD VDD sg13_lv_pmos w=5.714u l=1u ng=2 ad=1.086p as=1.943p pd=6.474u ps=12.79u $ two units, feeds XNR and its divider
+XPC1 DN VCP S1 VDD sg13_lv_pmos w=5.714u l=0.5u ng=2 ad=1.086p as=1.943p pd=6.474u ps=12.79u $ two units, leg cascode density
+XP2 S2 DP VDD VDD sg13_lv_pmos w=2.857u l=1u ng=1 ad=0.9714p as=0.9714p pd=6.394u ps=6.394u $ leg source density
+XPC2 VCN VCP S2 VDD sg13_lv_pmos w=2.857u l=0.5u ng=1 ad=0.9714p as=0.9714p pd=6.394u ps=6.394u $ leg cascode density
+XP3 S3 DP VDD VDD sg13_lv_pmos w=5.714u l=1u ng=2 ad=1.086p as=1.943p pd=6.474u ps=12.79u $ two units for 5 uA
+XPC3 VBI VCP S3 VDD sg13_lv_pmos w=5.714u l=0.5u ng=2 ad=1.086p as=1.943p pd=6.474u ps=12.79u $ two units for 5 uA
+
+* VCN replica
+XNR DN DN VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ input density after the divider share
+XRNA DN MN VSS rhigh w=0.5e-6 l=30.9e-6 b=0 $ 0.1 Mohm, keeps MN stiff against XP2 and XKNT mismatch
+XRNB MN VSS VSS rhigh w=0.5e-6 l=34e-6 b=0 $ 10 % above XRNA, centres MN at ss_cold
+XNCR VCN VCN MN VSS sg13_lv_nmos w=2.857u l=0.5u ng=1 ad=0.9714p as=0.9714p pd=6.394u ps=6.394u $ leg cascode density
+XVCNDN VCN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds cascodes off
+XCVCN VCN VSS cap_cmim w=20e-6 l=20e-6 $ 0.6 pF to VSS
+
+* slicer bias, 5 uA
+XNB VBI VBI VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as the slicer's bias device
+XRVB VBI VBN VSS rhigh w=0.5e-6 l=61.7e-6 b=0 $ 0.2 Mohm with 0.6 pF
+XVBNDN VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds slicer bias off
+XCVBN VBN VSS cap_cmim w=20e-6 l=20e-6 $ 0.6 pF to VSS
+
+.ends punkel_bias

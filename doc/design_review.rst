@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reading and hand calculation, with no
+simulation. Each finding below names the case that breaks the design, how serious it is, what
+the design does about it and where that is shown. A second reading of the plan added C1 and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - A preset by ``.ic`` on the motional node without ``uic`` drags XIN to hundreds of
+       volts through Lm and Rm in the operating point, so every transient starts wrong.
+     - serious
+     - The bench crystal holds Cm with a source in series with the arm, which steps to zero in
+       10 ps at t = 0. A 1 ps step stopped ngspice with "timestep too small" on the 16 MHz
+       crystal, so the step is 10 ps, which loses under 0.2 % of the preset at 32 MHz.
+     - osc prints ``xin_t0_err_mv``, ``xout_t0_err_mv`` (pins at t = 0 against ``.op``) and
+       ``preset_err_pct`` (largest Cm voltage over the first ten cycles against its value at
+       t = 0). The 120 % preset run is not done yet.
+   * - R2
+     - A preset above 95 % of a corner's settled amplitude grows under 0.1/ms, and at some
+       corner the envelope decays.
+     - serious
+     - One preset a range, given as a differential pin amplitude in ``benches/preset.inc``,
+       at about 60 % of the smallest settled amplitude over the corners.
+     - rows function and ripple_growth at every corner. The settled amplitudes are in
+       ``doc/settled_amplitude.md``.
+   * - R3
+     - A DC-coupled slicer pair has its tail below VSS once the pin averages fall 150 to
+       230 mV at ss_cold, and decides late and differently for each edge.
+     - serious
+     - The slicer takes XIN and XOUT through 0.3 pF cap_cmim onto its own common mode from a
+       replica, so the pin averages no longer set its tail voltage.
+     - osc prints the pin cycle averages (``xin_shift_mv``, ``xout_shift_mv``). The tail's
+       lowest Vds near the crossings is not printed yet.
+   * - R4
+     - At the ss and ff corners the inverter threshold moves the whole 50 mV of ripple, and a
+       slow slicer node turns that into 50 to 180 ps.
+     - serious
+     - The slicer drives its output stage in current mode from a small pair, and the ripple
+       budget is split per path (core 10 ps, slicer 20 ps, inverter 10 ps).
+     - ripple prints ``shift_ps`` at every corner. The slew and capacitance at the first
+       VDD-referenced threshold are in the slicer notes, not printed by the bench yet.
+   * - R5
+     - With the slicer balanced in the operating point, its pair's Miller conductance cuts -R
+       to 115 to 127 ohm in H at ss_hot, and which DC state ngspice finds decides the figure.
+     - serious
+     - AC coupling scales the pair's loading by (Cc/(Cc + Cin))^2, and -R is budgeted with it.
+     - negr at every corner in both ranges. Holding the slicer balanced and latched with
+       ``.nodeset`` is not in the bench yet.
+   * - R6
+     - Duty only at each range's top frequency misses the hard clipping at 4 and 16 MHz,
+       where the margin is 17 to 19 times the ESR.
+     - serious
+     - osc runs all four crystals and prints duty for each. ripple runs both H crystals.
+     - rows duty and duty_mismatch, row ripple.
+   * - R7
+     - With EN low a blocking IREF pin fed by an ideal source flies to about 100 V, and a pin
+       shorted to VSS leaves 10 µA flowing.
+     - serious
+     - The bench reference is a cascoded PMOS source of kit devices on VDD (over 40 Mohm), and
+       IREF opens through a switch when EN is low.
+     - start holds EN low for 20 µs and prints ``iref_above_vdd_mv``, ``idd_off_na`` and
+       ``settle_us``.
+   * - R8
+     - The rippled run restarts step control at each ripple corner and the clean run does not,
+       which gives up to 320 ps of false shift over a long window.
+     - serious
+     - The clean run keeps the ripple source at zero amplitude, both use one fixed 50 ps
+       step, and the ripple starts at 0.5 µs. The two ripple delays give two clean runs with
+       different breakpoints, which serve as the null pair.
+     - ripple prints ``null_ps_f32`` and ``null_ps_f16`` (at most 2 ps). The run at half
+       the step is not done yet.
+   * - R9
+     - A 32 µs ripple window at a 20 ps step is 16 to 53 minutes a corner.
+     - serious
+     - Short windows (1.4 µs of edges), two ripple delays a crystal, and ``minutes`` set
+       above each bench's measured time.
+     - the wall time of a whole ``signoff run`` in a clean clone.
+   * - R10
+     - -R was budgeted at nominal MIM, not at the wcs corner.
+     - minor
+     - gm budget of 1.8 mS (H) and 0.45 mS (L) at ss_hot.
+     - negr at ss_hot (schematic; the extracted core is not drawn yet).
+   * - R11
+     - Rfb at ff_hot is 0.63 of nominal, which costs phase margin in L with C0 = 0.5 pF.
+     - minor
+     - Rfb is 1.00 Mohm at tt and 0.62 Mohm at ff_hot (twelve rhigh segments).
+     - stab at ff_hot in L, negr at ff_hot.
+   * - R12
+     - With C0 removed the self-bias loop rings for tens of µs after each VDD step.
+     - minor
+     - ibias keeps C0 = 3 pF and holds each VDD level for 40 µs.
+     - ibias prints ``change_pct`` at 20 and 40 µs into each level and their difference.
+   * - C1
+     - Ripple and duty are judged at 60 % of the smallest settled amplitude, where the stack
+       stays nearly saturated, so the clipping of normal operation is never seen.
+     - serious
+     - Still open. The fix is a preset near 90 % of each crystal's own settled amplitude at
+       each corner, judged once the pin averages settle.
+     - listed in ``signoff/pending`` as preset_near_settled.
+   * - C2
+     - A 20 MHz crystal in range H is pulled by the 20 MHz ripple. The effect builds over
+       hundreds of µs and no short ripple window shows it.
+     - serious
+     - Still open. The fix is the VDD to crystal-port transfer at 20 MHz from simulation, and
+       the edge movement it gives a 20 MHz crystal at stated offsets.
+     - listed in ``signoff/pending`` as ripple_pulling_20m.

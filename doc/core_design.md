@@ -1,0 +1,122 @@
+# Core design notes: punkel_gm and punkel_bias
+
+## Transconductor
+
+`punkel_gm` is four identical legs in parallel on XOUT. Each leg is an NMOS input device (gate XIN) under an NMOS cascode (gate VCN), loaded by a PMOS cascode (gate VCP) on a PMOS current source. The source devices mirror a diode side that takes IBP (10 µA, sunk by the bias block) through its own PMOS cascode, with the source gate tied to the cascode's drain. This is a low-voltage cascode mirror, so the diode side and every leg see the same source-device drain voltage and the 35 µA per leg is set by the 3.5:1 width ratio alone. The feedback resistor holds XIN = XOUT at DC, so XOUT rests at the input device's Vgs.
+
+Leg 1 always runs while EN is high. Legs 2 to 4 take their cascode gate from VCN and their source gate from IBP through transmission gates on RANGE. When a leg is off, a small NMOS holds its cascode gate at VSS and a small PMOS holds its source gate at VDD, so it carries no current in either direction. With EN low, IBP is pulled to VDD, the bias block drives VCN to VSS and VCP to VDD, and two small long NMOS pull XIN and XOUT to VSS.
+
+IBP and VCP are decoupled to VDD and VCN to VSS with 0.6 pF of cap_cmim each, placed next to the legs.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| XIN | in | crystal pin, gate of the four input devices |
+| XOUT | out | crystal pin, drain of the four legs |
+| IBP | in | PMOS gate line, 10 µA sunk by the bias block |
+| VCN, VCP | in | NMOS and PMOS cascode gates |
+| EN | in | high runs the core |
+| RANGE | in | low runs leg 1 (L), high runs legs 1 to 4 (H) |
+
+## Bias block
+
+`punkel_bias` takes IREF through a transmission gate into a cascoded reference. The reference is a self-cascode (a long bottom device in triode under a top device of 16 times its W/L, both gates on REF) with a diode-connected cascode above it (REFT). Its outputs copy the self-cascode from the gate line GN and the cascode from GC, so every output drain below its cascode sits at the same voltage as in the reference. GN and GC are both filtered by 0.3 MΩ of rhigh and 2 pF of cap_cmim to VSS, which keeps the reference's ripple injection off the mirror. With EN low the transmission gate opens and the pin has no path to VSS, so the bench's source just saturates at VDD.
+
+The NMOS mirror (2.5 µA a unit) feeds IBP (four units), the DP sink (one unit, the reference of the bias block's own PMOS sources), the VCP sink and the MN sink. The DP sink is cascoded from GC, not from VCN, so the block starts from IREF alone.
+
+| port | direction | function |
+|---|---|---|
+| IREF | in | 10 µA pushed in from VDD. Open when EN is low |
+| EN | in | high runs the block |
+| IBP | out | 10 µA sink for the transconductor's diode side. No current when EN is low |
+| VCN | out | NMOS cascode gate. VSS when EN is low |
+| VCP | out | PMOS cascode gate. VDD when EN is low |
+| VBN | out | slicer bias, gate of a diode-connected `sg13_lv_nmos w=2u l=2u` at 5 µA. VSS when EN is low |
+
+### How VCN and VCP are made
+
+XOUT rests at Vgs of the input device, and that voltage has to hold both the input device and its cascode in saturation. The model's Vdsat of both is a few UT, so it rises with temperature, while Vgs falls. We therefore split the available voltage in a fixed ratio instead of adding a Vdsat-like margin: the input device's drain is placed at half its own Vgs.
+
+For VCN, a replica input device XNR runs at the leg's current density and gives DN = Vgs of the input. An rhigh divider (0.1 and 0.11 MΩ) puts MN at 0.52 DN. A cascode replica XNCR, at the leg cascode's density, is diode-connected with its source on MN, so its gate VCN is exactly the voltage that puts a leg cascode's source on MN. The current XP2 pushes through XNCR is taken back out of MN by the XKNT sink, so the divider only carries the mismatch between the two. Because the ratio is a resistor ratio and both Vgs come from replicas of the leg devices, VCN follows process and temperature without any fitted constant.
+
+VCP is the mirror image from VDD. XPR is a replica of the PMOS source device at the leg's density, and its gate line DP is also the gate of the bias block's own PMOS sources. The divider XRPA and XRPB puts MP at half its Vsg below VDD. XPCR, a PMOS cascode replica with its source on MP, gives VCP, and XP4 supplies the replica's current into MP so that the divider stays unloaded.
+
+The table shows the tracking at rest (SN1 is the source of leg 1's NMOS cascode).
+
+| corner | XOUT (V) | DN (V) | MN (V) | SN1 (V) | VCN (V) | VCP (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.293 | 0.291 | 0.136 | 0.130 | 0.437 | 0.460 |
+| ss_cold | 0.382 | 0.388 | 0.190 | 0.187 | 0.591 | 0.228 |
+| ss_hot | 0.287 | 0.287 | 0.137 | 0.129 | 0.431 | 0.329 |
+| ff_cold | 0.290 | 0.284 | 0.131 | 0.126 | 0.428 | 0.615 |
+| ff_hot | 0.202 | 0.185 | 0.091 | 0.080 | 0.281 | 0.725 |
+
+## Sizes
+
+Junction areas and perimeters of every MOS follow the kit's formulas (z1 = 0.34 µm, z2 = 0.38 µm).
+
+| block | device | W / L (µm), fingers | role |
+|---|---|---|---|
+| gm | XN1 to XN4 | 40 / 0.5, 8 | input, 35 µA each |
+| gm | XNC1 to XNC4 | 40 / 0.5, 8 | NMOS cascode |
+| gm | XPC1 to XPC4 | 40 / 0.5, 8 | PMOS cascode |
+| gm | XP1 to XP4 | 40 / 1, 8 | PMOS source |
+| gm | XPD, XPCD | 11.43 / 1 and 11.43 / 0.5, 2 | diode side at 10 µA |
+| gm | switches, pull-ups, pull-downs | 0.5 / 0.13 (N), 1 / 0.13 (P) | gate lines only |
+| gm | XXIDN, XXODN | 0.3 / 0.5 | pin pull-downs |
+| bias | XRB, XRT, XRC | 16 / 2, 64 / 0.5, 64 / 1 | reference, four units |
+| bias | XIB, XIT, XIC | as the reference | IBP, 10 µA |
+| bias | unit sink | 4 / 2 under 16 / 0.5, cascode 16 / 1 | 2.5 µA |
+| bias | XKPB, XKPT | 3.3 / 2 under 52 / 2 | VCP sink, long top |
+| bias | XPR | 2.4 / 1 | PMOS source replica |
+| bias | XP1 to XP4, XPC1 to XPC3 | 2.857 / 1 and 2.857 / 0.5 a unit | leg densities at 2.5 µA |
+| bias | XNR, XNCR | 3 / 0.5, 2.857 / 0.5 | input and cascode replicas |
+| bias | XNB | 2 / 2 | slicer bias at 5 µA |
+
+## Results
+
+All figures are from the schematics with the cells above (transistors, kit resistors and capacitors). The testbench loads the core as the top cell does: the bias block, 1 MΩ rhigh feedback (`w=0.5u l=367.5u` stand-in), 8 pF cap_cmim plus 1 pF on each pin, C0 = 3 pF, and IREF from two stacked `sg13_lv_pmos` (16 µm wide) with gates tracking VDD. The negative resistance is −Re(V(XIN, XOUT)/I) for a 1 A AC source between the pins, at 32 MHz in H and 8 MHz in L. The transconductance is the short-circuit value at the same frequencies (XOUT held by 1 F, XIN driven through 1 F). The VDD change is the supply source's current at .op at 1.08 and 1.32 V, with the corner's process and temperature. Currents are at the corner's own VDD.
+
+| corner | −R H (Ω) | −R L (Ω) | gm H (mS) | gm L (mS) | I core H / L (µA) | I bias (µA) | VDD change H / L (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 270 | 1075 | 2.82 | 0.71 | 150.3 / 45.1 | 14.9 | 0.27 / 0.29 |
+| ss_cold | 295 | 1195 | 3.45 | 0.88 | 148.6 / 44.6 | 15.5 | 0.37 / 0.39 |
+| ss_hot | 196 | 784 | 2.19 | 0.55 | 149.7 / 44.9 | 15.0 | 0.34 / 0.36 |
+| ff_cold | 347 | 1376 | 3.52 | 0.88 | 150.7 / 45.1 | 14.7 | 0.23 / 0.24 |
+| ff_hot | 185 | 745 | 1.80 | 0.45 | 151.5 / 45.4 | 14.3 | 0.28 / 0.28 |
+
+The rows ask for 120 Ω (H) and 450 Ω (L) at every corner. The VDD change is of the whole supply current (core, bias block and the IREF source), and the limit is 1 %. The core's own share is 0.21 to 0.36 %.
+
+Crossings, run once:
+
+| case | −R H (Ω) | −R L (Ω) | gm H (mS) | gm L (mS) |
+|---|---|---|---|---|
+| ff, 1.08 V, 105 °C, bcs | 184 | 742 | 1.79 | 0.45 |
+| ss, 1.08 V, −40 °C, bcs | 334 | 1372 | 3.40 | 0.88 |
+| ff, 1.32 V, 105 °C, wcs | 175 | 691 | 2.03 | 0.50 |
+| ss, 1.08 V, 105 °C, bcs | 217 | 869 | 2.02 | 0.51 |
+
+With EN low at tt, XIN and XOUT sit at VSS (below 3 µV), IREF rises to VDD and no higher, and the supply current is 4.6 nA (285 nA at ff_hot).
+
+## Headroom at ss_cold
+
+The table below is from .op at ss_cold (ss, 1.08 V, −40 °C) in range H. For the swing, XIN is held at its rest point and XOUT is forced 0.3 V below and above it by sources, so these are DC points rather than a transient. The rule is Vds > Vdsat + 50 mV, with Vdsat the model's vdss. Legs 2 to 4 match leg 1.
+
+| device | Vgs (V) | Vdsat (V) | Vds at rest (V) | rest | Vds, XOUT −0.3 V | XOUT −0.3 V | Vds, XOUT +0.3 V | XOUT +0.3 V |
+|---|---|---|---|---|---|---|---|---|
+| XN1 input | 0.382 | 0.097 | 0.187 | sat | 0.076 | triode | 0.198 | sat |
+| XNC1 NMOS cascode | 0.404 | 0.097 | 0.195 | sat | 0.006 | triode | 0.484 | sat |
+| XPC1 PMOS cascode | 0.566 | 0.119 | 0.412 | sat | 0.709 | sat | 0.119 | triode |
+| XP1 PMOS source | 0.551 | 0.138 | 0.286 | sat | 0.289 | sat | 0.279 | sat |
+| XPD diode-side source | 0.551 | 0.138 | 0.284 | sat | 0.284 | sat | 0.284 | sat |
+| XPCD diode-side cascode | 0.568 | 0.120 | 0.267 | sat | 0.267 | sat | 0.267 | sat |
+
+At rest every core device is saturated with at least 90 mV beyond Vdsat. A 0.3 V swing pushes the NMOS pair into triode at the bottom and the PMOS cascode at the top, so the amplitude is clipped there.
+
+## Limits of this first cut
+
+- At the hot corners XOUT rests at 0.2 to 0.29 V, which cannot hold two stacked NMOS at Vdsat + 50 mV (the model's Vdsat is about 0.15 V there). The input device sits below its Vdsat at ss_hot (0.129 against 0.150 V) and both NMOS are below it at ff_hot. Only the ss_cold point is held to the saturation rule.
+- For that reason the output conductance costs more than the 3 % aimed for at the hot corners. An estimate of g/(ωC2)² from Re Y at XOUT (XIN at AC ground, Rfb included) gives 8 Ω in H (4 %) and 22 Ω in L (3 %) at ss_hot, and 29 Ω in H (16 %) and 93 Ω in L (12 %) at ff_hot. The −R figures above already include this loss.
+- The MN and VCP sinks have no cascode. At ss_cold they run at 50 and 40 mV beyond Vdsat, and the IBP cascode in the bias block has 70 mV.
+- At ss_cold the IREF pin sits at 0.74 V, so the reference source has 0.34 V of headroom from a 1.08 V supply.
+- The cascode gate lines VCN and VCP each leave the divider at a node with 0.05 to 0.15 MΩ of source resistance. A mismatch of the P and N currents feeding MN or MP moves the split directly, so mismatch runs should check it.
