@@ -10,13 +10,18 @@
 
 * 100 mV pp inside 1.08 to 1.32 V: centred at tt, up only at 1.08 V, down only at 1.32 V
 .param riplow='min(max(vdd - 0.05, 1.08), 1.22) - vdd' riphigh='riplow + 0.1'
-.param start='0.5u + delay' steplow='amplitude*riplow' stephigh='amplitude*riphigh'
+.param start='6u + delay' steplow='amplitude*riplow' stephigh='amplitude*riphigh'
 
-* the clean run keeps this source at zero amplitude, so both runs share its breakpoints
+* The clean run keeps this source at zero amplitude, so both runs share its breakpoints. The
+* ripple starts once the pin averages have mostly settled from the preset, at 6 us.
 Vsupply supply0 0 {vdd}
 Vripple supply supply0 pwl(0 0 {start} 0 {start+1n} {stephigh} {start+25n} {stephigh} {start+26n} {steplow}
 + {start+50n} {steplow} {start+51n} {stephigh}) r={start+1n}
 Rsupply supply VDD 0.5
+
+* a zero-amplitude tick whose breakpoints hold the step at 100 ps or less from the ripple on
+Vtick tick 0 pulse(0 0 5.95u 1p 1p 98p 200p)
+Rtick tick 0 1k
 Xref VDD VDD 0 IREF iref_source
 Ven endrv 0 {vdd}
 Ren endrv EN 1k
@@ -38,7 +43,7 @@ Cbufload clkbuf 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-* crystals 32 and 16 MHz; two ripple delays each; clean and rippled runs
+* crystals 32 and 16 MHz; clean and rippled runs
 foreach crystal 1 2
   if $crystal = 1
     set name = f32
@@ -49,12 +54,18 @@ foreach crystal 1 2
     alterparam xlm = 12.368m
     alterparam xcm = 8f
   end
-  foreach delay 0 1
+  * two ripple delays on the 32 MHz crystal, whose clean runs also make the null pair
+  if $crystal = 1
+    set delays = ( 0 1 )
+  else
+    set delays = ( 0 )
+  end
+  foreach delay $delays
     alterparam delay = '$delay*3.125n'
     foreach rippled 0 1
       alterparam amplitude = $rippled
       reset
-      tran 50p 2.05u 0 50p
+      tran 0.5n 6.6u 0 0.5n
       if $rippled = 1
         wrdata ripple_{$name}_d{$delay}_ripple.dat v(CLK) v(VDD)
       else
@@ -62,9 +73,9 @@ foreach crystal 1 2
       end
 
       let vcm = v(xxtal.m2) - v(xxtal.m3)
-      meas tran amp_a max vcm from=0.5u to=0.5625u
-      meas tran amp_b max vcm from=1.9875u to=2.05u
-      let rate = ln(amp_b/amp_a)/1.4875e-6/1000
+      meas tran amp_a max vcm from=2u to=2.0625u
+      meas tran amp_b max vcm from=6.5375u to=6.6u
+      let rate = ln(amp_b/amp_a)/4.5375e-6/1000
       echo "growth = $&rate"
     end
   end
