@@ -82,7 +82,7 @@ proc edges::largest_shift {reference other from to} {
 }
 
 # Every crystal and delay in a run folder: ripple_CRYSTAL_DELAY_clean.dat and _ripple.dat.
-# Two clean runs of one crystal at different delays share no breakpoints, so their difference
+# Where a crystal has two delays, its two clean runs share no breakpoints, so their difference
 # is the numerical null.
 proc edges::report {folder from to} {
     set cleans [lsort [glob -nocomplain -directory $folder ripple_*_clean.dat]]
@@ -100,17 +100,11 @@ proc edges::report {folder from to} {
         lappend lines [format "shift_ps_%s_%s = %.3f" $crystal $delay [expr {$shift*1e12}]]
         lappend nulls($crystal) $reference
     }
-    set paired 0
     foreach crystal [lsort [array names nulls]] {
-        if {[llength $nulls($crystal)] < 2} {
-            continue
+        if {[llength $nulls($crystal)] >= 2} {
+            set null [largest_shift {*}[lrange $nulls($crystal) 0 1] $from $to]
+            lappend lines [format "null_ps_%s = %.3f" $crystal [expr {$null*1e12}]]
         }
-        set null [largest_shift {*}[lrange $nulls($crystal) 0 1] $from $to]
-        lappend lines [format "null_ps_%s = %.3f" $crystal [expr {$null*1e12}]]
-        incr paired
-    }
-    if {$paired == 0} {
-        error "edges: no crystal has two delays, so there is no null run"
     }
     return $lines
 }

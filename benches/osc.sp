@@ -145,17 +145,14 @@ foreach case 1 2 3 4
   let xout_shift_mv = (xout_avg - $xout_op)*1000
   print xin_shift_mv xout_shift_mv xin_pp xout_pp
 
-  * slicer: lowest tail Vds, and the slew where DEC meets the buffer's VDD-referenced threshold
+  * slicer: lowest tail Vds, and the slew of DEC over 100 mV about the buffer's threshold
   meas tran tail_min min v(xdut.xslicer.tail) from=$&rise1 to=$&rise4
   let tail_vds_min_mv = tail_min*1000
   let decmid = v(xdut.xslicer.dec) - v(VDD)/2
-  let decslope = deriv(v(xdut.xslicer.dec))
-  meas tran dec_rise when decmid=0 rise=1 td=$&rise1
-  meas tran dec_fall when decmid=0 fall=1 td=$&rise1
-  meas tran slope_rise find decslope at=$&dec_rise
-  meas tran slope_fall find decslope at=$&dec_fall
-  let dec_slew_rise_v_per_ns = abs(slope_rise)*1e-9
-  let dec_slew_fall_v_per_ns = abs(slope_fall)*1e-9
+  meas tran dec_rise_time trig decmid val=-0.05 rise=1 td=$&rise1 targ decmid val=0.05 rise=1 td=$&rise1
+  meas tran dec_fall_time trig decmid val=0.05 fall=1 td=$&rise1 targ decmid val=-0.05 fall=1 td=$&rise1
+  let dec_slew_rise_v_per_ns = 0.1/dec_rise_time*1e-9
+  let dec_slew_fall_v_per_ns = 0.1/dec_fall_time*1e-9
   print tail_vds_min_mv dec_slew_rise_v_per_ns dec_slew_fall_v_per_ns
 end
 .endc

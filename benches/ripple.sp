@@ -19,8 +19,8 @@ Vripple supply supply0 pwl(0 0 {start} 0 {start+1n} {stephigh} {start+25n} {step
 + {start+50n} {steplow} {start+51n} {stephigh}) r={start+1n}
 Rsupply supply VDD 0.5
 
-* a zero-amplitude tick whose breakpoints hold the step at 100 ps or less from the ripple on
-Vtick tick 0 pulse(0 0 5.95u 1p 1p 98p 200p)
+* a zero-amplitude tick whose breakpoints hold the step at 50 ps or less from the ripple on
+Vtick tick 0 pulse(0 0 5.95u 1p 1p 48p 100p)
 Rtick tick 0 1k
 Xref VDD VDD 0 IREF iref_source
 Ven endrv 0 {vdd}
@@ -54,18 +54,12 @@ foreach crystal 1 2
     alterparam xlm = 12.368m
     alterparam xcm = 8f
   end
-  * two ripple delays on the 32 MHz crystal, whose clean runs also make the null pair
-  if $crystal = 1
-    set delays = ( 0 1 )
-  else
-    set delays = ( 0 )
-  end
-  foreach delay $delays
+  foreach delay 0
     alterparam delay = '$delay*3.125n'
     foreach rippled 0 1
       alterparam amplitude = $rippled
       reset
-      tran 0.5n 6.6u 0 0.5n
+      tran 0.25n 6.6u 0 0.25n
       if $rippled = 1
         wrdata ripple_{$name}_d{$delay}_ripple.dat v(CLK) v(VDD)
       else

@@ -38,23 +38,30 @@ the design does about it and where that is shown. A second reading of the plan a
      - serious
      - The slicer takes XIN and XOUT through 0.3 pF cap_cmim onto its own common mode from a
        replica, so the pin averages no longer set its tail voltage.
-     - osc prints the pin cycle averages (``xin_shift_mv``, ``xout_shift_mv``). The tail's
-       lowest Vds near the crossings is not printed yet.
+     - osc prints the pin cycle averages against ``.op`` (``xin_shift_mv``,
+       ``xout_shift_mv``) and the slicer tail's lowest voltage over the last three cycles
+       (``tail_vds_min_mv``), which is stricter than near the crossings alone.
    * - R4
      - At the ss and ff corners the inverter threshold moves the whole 50 mV of ripple, and a
        slow slicer node turns that into 50 to 180 ps.
      - serious
      - The slicer drives its output stage in current mode from a small pair, and the ripple
        budget is split per path (core 10 ps, slicer 20 ps, inverter 10 ps).
-     - ripple prints ``shift_ps`` at every corner. The slew and capacitance at the first
-       VDD-referenced threshold are in the slicer notes, not printed by the bench yet.
+     - ripple prints ``shift_ps`` at every corner, and osc prints the slew of DEC where it
+       meets the buffer's VDD-referenced threshold (``dec_slew_rise_v_per_ns``,
+       ``dec_slew_fall_v_per_ns``). DEC's capacitance (5 to 8 fF) is in the slicer notes,
+       from small-signal runs, and is not printed by a bench.
    * - R5
      - With the slicer balanced in the operating point, its pair's Miller conductance cuts -R
        to 115 to 127 ohm in H at ss_hot, and which DC state ngspice finds decides the figure.
      - serious
      - AC coupling scales the pair's loading by (Cc/(Cc + Cin))^2, and -R is budgeted with it.
-     - negr at every corner in both ranges. Holding the slicer balanced and latched with
-       ``.nodeset`` is not in the bench yet.
+       The slicer's latch has one DC state with its gates at the common mode, so the
+       operating point is the balanced, worst one whatever ngspice starts from.
+     - negr at every corner in both ranges, from a balanced and from a latched ``.nodeset``;
+       it prints both -R values, the latch split each operating point found
+       (``balanced_split_v``, ``latched_split_v``) and their difference
+       (``balanced_latched_pct``).
    * - R6
      - Duty only at each range's top frequency misses the hard clipping at 4 and 16 MHz,
        where the margin is 17 to 19 times the ESR.

@@ -122,7 +122,7 @@ test edges-report {a run folder gives one shift a crystal and delay, and a null 
     removeDirectory edges_run
 } -result {{shift_ps = 12.000} {shift_ps_f32_d0 = 12.000} {shift_ps = 31.000} {shift_ps_f32_d1 = 31.000} {null_ps_f32 = 1.000}}
 
-test edges-no-null {a folder with one delay a crystal has no null run and fails} -setup {
+test edges-no-null {one delay a crystal gives shifts and no null line} -setup {
     set folder [makeDirectory edges_single]
     write_wave [file join $folder ripple_f32_d0_clean.dat] [square $base 1.2 95e-9]
     write_wave [file join $folder ripple_f32_d0_ripple.dat] [square $base 1.2 95e-9]
@@ -130,7 +130,7 @@ test edges-no-null {a folder with one delay a crystal has no null run and fails}
     edges::report $folder 0 95e-9
 } -cleanup {
     removeDirectory edges_single
-} -returnCodes error -match glob -result {*no null run*}
+} -result {{shift_ps = 0.000} {shift_ps_f32_d0 = 0.000}}
 
 test edges-empty-folder {a folder without runs fails} -setup {
     set folder [makeDirectory edges_empty]

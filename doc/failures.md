@@ -24,3 +24,21 @@ output resistance was 1 to 9 Mohm and its current 9 µA, because the mirror's tw
 different voltages and the cascode gate left the source device near triode at ss_hot. The diode
 side now has a cascode too, and the cascode gate comes from a weaker diode (1/4 µm), which gives
 10.0 µA and over 40 Mohm from 0.2 to 0.6 V at tt, ss_cold, ss_hot and ff_cold.
+
+## The ripple bench first judged a start-up transient
+
+The first ripple bench started the ripple 0.5 µs after the preset and read edges up to 2 µs.
+Its tt run gave 147 ps on the 32 MHz crystal, falling to 53 ps late in the window. Comparing
+internal crossings showed the shift already on the slicer's inputs, and XOUT's cycle average
+at 0.78 V against XIN's 0.16 V: the pin averages were still moving from the preset, because
+they settle through the 1 Mohm feedback resistor in about 10 µs. With XOUT that high its PMOS
+stack left saturation at the top of the swing and passed VDD's ripple straight on. The ripple
+now starts at 6 µs, and the same tt case gives 36 ps.
+
+## The ripple figure depended on the step before the window
+
+With a 0.5 ns maximum step before the window and 100 ps in it, halving both moved the 32 MHz
+tt figure from 43.1 to 35.8 ps. Halving the window step alone moved it by 1.7 ps, so the
+sensitivity came from the state the oscillator reached at 6 µs. At 0.25 ns before the window
+and 50 ps in it, halving both again moves it by 0.02 ps (35.84 against 35.86 ps), so the
+bench uses those steps.
