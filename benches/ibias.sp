@@ -1,5 +1,5 @@
-* punkel ibias: quiescent supply current against VDD, motional arm removed
-.include ../cells/punkel.spice
+* punkel ibias: quiescent core bias current against VDD, motional arm removed
+.include split.inc
 .include iref.inc
 
 * bench defaults
@@ -9,14 +9,16 @@
 * 1.08 V held 40 us, ramped in 1 us, 1.32 V held 40 us; read at 20 and 40 us into each level
 Vsupply supply 0 pwl(0 1.08 40u 1.08 41u 1.32 81u 1.32)
 Rsupply supply VDD 0.5
+* the core (bias and transconductor, with the reference it draws) and the slicer on own meters
 Vidd VDD VDDDUT 0
+Vislicer VDD VDDSLICER 0
 Xref VDD VDDDUT 0 IREF iref_source
 * static pins tied to the swept supply through 1 kohm
 Ren VDD EN 1k
 Rrangehigh VDD RANGE {xrange > 0.5 ? 1k : 1t}
 Rrangelow RANGE 0 {xrange > 0.5 ? 1t : 1k}
 
-Xdut VDDDUT 0 XIN XOUT IREF EN RANGE CLK punkel
+Xdut VDDDUT VDDSLICER 0 XIN XIN XOUT IREF EN RANGE CLK punkel_split
 
 * crystal with its motional arm removed: C0 stays, so the bias loop sees its real load
 C0 XIN XOUT 3p
@@ -27,7 +29,7 @@ Cwclk CLK 0 20f
 Cbufload clkbuf 0 5f
 
 .option method=trap noinit
-.save i(Vidd) v(XIN)
+.save i(Vidd) i(Vislicer) v(XIN)
 
 .control
 foreach range 1 0
@@ -46,6 +48,14 @@ foreach range 1 0
   let idle_ua = low_long*1e6
   echo "change_agree_pct_$range = $&agree"
   echo "idle_ua_$range = $&idle_ua"
+
+  * the slicer's own idle current, printed beside the row
+  meas tran slicer_low avg i(Vislicer) from=39u to=40u
+  meas tran slicer_high avg i(Vislicer) from=80u to=81u
+  let slicer_ua = slicer_low*1e6
+  let slicer_change_ua = (slicer_high - slicer_low)*1e6
+  echo "slicer_idle_ua_$range = $&slicer_ua"
+  echo "slicer_change_ua_$range = $&slicer_change_ua"
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 * punkel noise: amplifier input-referred noise at 32 MHz, range H (an estimate from .noise)
-.include loop.inc
+.include split.inc
 .include iref.inc
 
 * bench defaults; signoff sets vdd per corner
@@ -13,7 +13,7 @@ Ren endrv EN 1k
 Vrange rangedrv 0 {vdd}
 Rrange rangedrv RANGE 1k
 
-Xdut VDD 0 XIN FB XOUT IREF EN RANGE CLK punkel_open
+Xdut VDD VDD 0 XIN FB XOUT IREF EN RANGE CLK punkel_split
 C0 XOUT FB 3p
 Cpadin XIN 0 1p
 Cpadout XOUT 0 1p

@@ -28,7 +28,7 @@ Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
 Cwclk CLK 0 20f
 Cbufload clkbuf 0 5f
 
-.option method=trap noinit
+.option method=trap noinit trtol=1
 .save v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3) v(xdut.xslicer.tail) v(xdut.xslicer.dec)
 
 .control
@@ -86,7 +86,7 @@ foreach case 1 2 3 4
   set xin_op = $&v(XIN)
   set xout_op = $&v(XOUT)
 
-  let tstep = 1/$fx/64
+  let tstep = 1/$fx/128
   let tend = $tb + 2/$fx
   tran $&tstep $&tend 0 $&tstep
   let period = 1/$fx

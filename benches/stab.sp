@@ -1,5 +1,5 @@
 * punkel stab: phase margin of the self-bias loop, motional arm open
-.include loop.inc
+.include split.inc
 .include iref.inc
 
 * bench defaults; signoff sets vdd per corner
@@ -14,7 +14,7 @@ Ren endrv EN 1k
 Vrange rangedrv 0 {xrange*vdd}
 Rrange rangedrv RANGE 1k
 
-Xdut VDD 0 XIN FB XOUT IREF EN RANGE CLK punkel_open
+Xdut VDD VDD 0 XIN FB XOUT IREF EN RANGE CLK punkel_split
 
 * the crystal's shunt capacitance closes the loop with the feedback resistor
 C0 XOUT FB {c0}

@@ -1,10 +1,11 @@
-* punkel with its self-bias loop opened at XIN: the top cell's wiring, with the feedback
-* resistor ending on FB instead of XIN. Keep it equal to cells/punkel.spice otherwise.
-.subckt punkel_open VDD VSS XIN FB XOUT IREF EN RANGE CLK
+* punkel split for the benches: the top cell's wiring, with the slicer on its own supply
+* VDDSLICER and the feedback resistor ending on FB instead of XIN. Keep it equal to
+* cells/punkel.spice otherwise.
+.subckt punkel_split VDD VDDSLICER VSS XIN FB XOUT IREF EN RANGE CLK
 Xbias VDD VSS IREF EN IBP VCN VCP VBN punkel_bias
 Xgm VDD VSS XIN XOUT IBP VCN VCP EN RANGE punkel_gm
 Xrfb FB XOUT VSS punkel_rfb
-Xslicer VDD VSS XIN XOUT VBN EN RANGE CLK punkel_slicer
+Xslicer VDDSLICER VSS XIN XOUT VBN EN RANGE CLK punkel_slicer
 XC1a XIN VSS cap_cmim w=36.45u l=36.45u
 XC1b XIN VSS cap_cmim w=36.45u l=36.45u
 XC1c XIN VSS cap_cmim w=36.45u l=36.45u
@@ -19,4 +20,4 @@ Cwibp IBP VSS 15f
 Cwvcn VCN VSS 20f
 Cwvcp VCP VSS 20f
 Cwvbn VBN VSS 15f
-.ends punkel_open
+.ends punkel_split

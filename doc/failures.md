@@ -42,3 +42,19 @@ tt figure from 43.1 to 35.8 ps. Halving the window step alone moved it by 1.7 ps
 sensitivity came from the state the oscillator reached at 6 µs. At 0.25 ns before the window
 and 50 ps in it, halving both again moves it by 0.02 ps (35.84 against 35.86 ps), so the
 bench uses those steps.
+
+## ngspice stopped on the 16 and 4 MHz crystals
+
+In the first whole sign-off run, the osc bench stopped with "timestep too small" (on the bench's
+VDD node) at ff_hot and in 5 of the 16 mismatch samples, always on the 16 or 4 MHz crystal,
+whose XOUT clips hardest. Each of four failing runs, repeated on its failing crystal alone, went
+through with a maximum step of a 128th of the period instead of a 64th, and also with
+`trtol=1`. The bench now uses both. A 20 pF supply decoupling capacitor alone did not help.
+
+## The whole macro's idle current moved with VDD
+
+The first ibias bench took the whole macro's supply current, which changed by 1.8 % at tt and
+2.0 % at ff_hot in range H. With the oscillation stopped, the slicer's pair sits balanced and
+DEC rests near mid-rail, so its buffer inverter draws a crowbar current that follows VDD. The
+row is on the core's bias current, so the bench now meters the slicer apart and prints its idle
+current and change beside the row. The crowbar current itself is left in the slicer for now.
