@@ -8,6 +8,12 @@
 .param vdd=1.2
 .param xrange=1 xlm=4.1224m xcm=6f xrm=40 xvx=0.5
 
+* supply and temperature, read back to pick the corner's preset
+Vsense vsense 0 {vdd}
+Rsense vsense 0 1k
+Btsense tsense 0 V=temper
+Rtsense tsense 0 1k
+
 * supply with its meter, reference and static pins
 Vsupply supply 0 {vdd}
 Rsupply supply VDD 0.5
@@ -29,13 +35,45 @@ Cwclk CLK 0 20f
 Cbufload clkbuf 0 5f
 
 .option method=trap noinit trtol=1
-.save v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3) v(xdut.xslicer.tail) v(xdut.xslicer.dec)
+.save v(vsense) v(tsense) v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3) v(xdut.xslicer.tail) v(xdut.xslicer.dec)
 
 .control
+op
+* the corner, from the supply and temperature signoff gives
+let vc = v(vsense)
+let tc = v(tsense)
+set corner = none
+if abs(vc - 1.2) < 1e-3
+  if abs(tc - 27) < 0.1
+    set corner = tt
+  end
+end
+if abs(vc - 1.08) < 1e-3
+  if abs(tc + 40) < 0.1
+    set corner = ss_cold
+  end
+  if abs(tc - 105) < 0.1
+    set corner = ss_hot
+  end
+end
+if abs(vc - 1.32) < 1e-3
+  if abs(tc + 40) < 0.1
+    set corner = ff_cold
+  end
+  if abs(tc - 105) < 0.1
+    set corner = ff_hot
+  end
+end
+if $corner = none
+  echo "osc: no settled amplitude for $&vc V and $&tc C, which is no corner of the specification"
+  quit 1
+end
+
 * cases 1 to 4: 32, 16, 8 and 4 MHz; crystal frequency, Lm, Cm, ESR, range, growth window start, end
 foreach case 1 2 3 4
   if $case = 1
     set fx = 32e6
+    set xname = h32
     set lm = 4.1224e-3
     set cm = 6e-15
     set rm = 40
@@ -45,6 +83,7 @@ foreach case 1 2 3 4
   end
   if $case = 2
     set fx = 16e6
+    set xname = h16
     set lm = 12.368e-3
     set cm = 8e-15
     set rm = 40
@@ -54,6 +93,7 @@ foreach case 1 2 3 4
   end
   if $case = 3
     set fx = 8e6
+    set xname = l8
     set lm = 32.98e-3
     set cm = 12e-15
     set rm = 150
@@ -63,6 +103,7 @@ foreach case 1 2 3 4
   end
   if $case = 4
     set fx = 4e6
+    set xname = l4
     set lm = 131.9e-3
     set cm = 12e-15
     set rm = 150
@@ -75,11 +116,7 @@ foreach case 1 2 3 4
   alterparam xcm = $cm
   alterparam xrm = $rm
   alterparam xrange = $rg
-  if $rg = 1
-    alterparam xvx = 'vx_h'
-  else
-    alterparam xvx = 'vx_l'
-  end
+  alterparam xvx = 'preset_fraction*vs_{$xname}_{$corner}'
   reset
 
   op

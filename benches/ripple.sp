@@ -6,7 +6,13 @@
 
 * bench defaults; signoff sets vdd per corner
 .param vdd=1.2
-.param xlm=4.1224m xcm=6f amplitude=1 delay=0
+.param xlm=4.1224m xcm=6f xvx=0.5 amplitude=1 delay=0
+
+* supply and temperature, read back to pick the corner's preset
+Vsense vsense 0 {vdd}
+Rsense vsense 0 1k
+Btsense tsense 0 V=temper
+Rtsense tsense 0 1k
 
 * 100 mV pp inside 1.08 to 1.32 V: centred at tt, up only at 1.08 V, down only at 1.32 V
 .param riplow='min(max(vdd - 0.05, 1.08), 1.22) - vdd' riphigh='riplow + 0.1'
@@ -30,7 +36,7 @@ Rrange rangedrv RANGE 1k
 
 Xdut VDD 0 XIN XOUT IREF EN RANGE CLK punkel
 
-Xxtal XIN XOUT crystal lm={xlm} cm={xcm} rm=40 c0=3p vx={vx_h}
+Xxtal XIN XOUT crystal lm={xlm} cm={xcm} rm=40 c0=3p vx={xvx}
 Cpadin XIN 0 1p
 Cpadout XOUT 0 1p
 Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
@@ -38,9 +44,40 @@ Cwclk CLK 0 20f
 Cbufload clkbuf 0 5f
 
 .option method=trap noinit
-.save v(CLK) v(VDD) v(xxtal.m2) v(xxtal.m3)
+.save v(vsense) v(tsense) v(CLK) v(VDD) v(xxtal.m2) v(xxtal.m3)
 
 .control
+op
+* the corner, from the supply and temperature signoff gives
+let vc = v(vsense)
+let tc = v(tsense)
+set corner = none
+if abs(vc - 1.2) < 1e-3
+  if abs(tc - 27) < 0.1
+    set corner = tt
+  end
+end
+if abs(vc - 1.08) < 1e-3
+  if abs(tc + 40) < 0.1
+    set corner = ss_cold
+  end
+  if abs(tc - 105) < 0.1
+    set corner = ss_hot
+  end
+end
+if abs(vc - 1.32) < 1e-3
+  if abs(tc + 40) < 0.1
+    set corner = ff_cold
+  end
+  if abs(tc - 105) < 0.1
+    set corner = ff_hot
+  end
+end
+if $corner = none
+  echo "ripple: no settled amplitude for $&vc V and $&tc C, which is no corner of the specification"
+  quit 1
+end
+
 set wr_singlescale
 set wr_vecnames
 * crystals 32 and 16 MHz; clean and rippled runs
@@ -49,10 +86,12 @@ foreach crystal 1 2
     set name = f32
     alterparam xlm = 4.1224m
     alterparam xcm = 6f
+    alterparam xvx = 'preset_fraction*vs_h32_{$corner}'
   else
     set name = f16
     alterparam xlm = 12.368m
     alterparam xcm = 8f
+    alterparam xvx = 'preset_fraction*vs_h16_{$corner}'
   end
   foreach delay 0
     alterparam delay = '$delay*3.125n'

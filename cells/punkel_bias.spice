@@ -47,7 +47,7 @@ XCDP VDD DP cap_cmim w=20e-6 l=20e-6 $ 0.6 pF to VDD
 
 * VCP replica
 XP4 MP DP VDD VDD sg13_lv_pmos w=2.857u l=1u ng=1 ad=0.9714p as=0.9714p pd=6.394u ps=6.394u $ leg density, supplies XPCR so the divider stays unloaded
-XPCR VCP VCP MP VDD sg13_lv_pmos w=2.857u l=0.5u ng=1 ad=0.9714p as=0.9714p pd=6.394u ps=6.394u $ leg cascode density, source at MP
+XPCR VCP VCP MP VDD sg13_lv_pmos w=0.743u l=0.13u ng=1 ad=0.2526p as=0.2526p pd=2.166u ps=2.166u $ leg cascode density, source at MP
 XVCPUP VCP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds cascodes off
 XCVCP VDD VCP cap_cmim w=20e-6 l=20e-6 $ 0.6 pF to VDD
 

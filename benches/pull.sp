@@ -1,0 +1,96 @@
+* punkel pull: VDD to crystal-port transfer at 20 MHz, and the pulling of a 20 MHz crystal
+.include ../cells/punkel.spice
+.include iref.inc
+.include preset.inc
+
+* bench defaults; signoff sets vdd per corner
+.param vdd=1.2
+
+Vsupply supply 0 dc {vdd} ac 1
+Rsupply supply VDD 0.5
+Xref VDD VDD 0 IREF iref_source
+Ven endrv 0 {vdd}
+Ren endrv EN 1k
+Vrange rangedrv 0 {vdd}
+Rrange rangedrv RANGE 1k
+
+Xdut VDD 0 XIN XOUT IREF EN RANGE CLK punkel
+
+* crystal port with the motional arm open: what the arm sees is the Thevenin source
+C0 XIN XOUT 3p
+Cpadin XIN 0 1p
+Cpadout XOUT 0 1p
+Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
+Cwclk CLK 0 20f
+Cbufload clkbuf 0 5f
+
+* the smaller settled amplitude of the two range H bench crystals, carried into .control
+.param xvs=1
+Vsettled settled 0 {xvs}
+Rsettled settled 0 1k
+
+* supply and temperature, read back to pick the corner's preset
+Vsense vsense 0 {vdd}
+Rsense vsense 0 1k
+Btsense tsense 0 V=temper
+Rtsense tsense 0 1k
+
+.control
+op
+* the corner, from the supply and temperature signoff gives
+let vc = v(vsense)
+let tc = v(tsense)
+set corner = none
+if abs(vc - 1.2) < 1e-3
+  if abs(tc - 27) < 0.1
+    set corner = tt
+  end
+end
+if abs(vc - 1.08) < 1e-3
+  if abs(tc + 40) < 0.1
+    set corner = ss_cold
+  end
+  if abs(tc - 105) < 0.1
+    set corner = ss_hot
+  end
+end
+if abs(vc - 1.32) < 1e-3
+  if abs(tc + 40) < 0.1
+    set corner = ff_cold
+  end
+  if abs(tc - 105) < 0.1
+    set corner = ff_hot
+  end
+end
+if $corner = none
+  echo "pull: no settled amplitude for $&vc V and $&tc C, which is no corner of the specification"
+  quit 1
+end
+alterparam xvs = 'min(vs_h32_{$corner}, vs_h16_{$corner})'
+reset
+op
+set vxval = $&v(settled)
+ac lin 1 20e6 20e6
+let h = abs(v(XIN) - v(XOUT))
+let port_db = 20*log10(h)
+
+* the 20 MHz fundamental of a 100 mV pp square, on the crystal port
+let vth_uv = h*(4/pi)*0.05*1e6
+print port_db vth_uv
+
+* A voltage V near the resonance moves the motional phase at K = V/(2 Lm Im) rad/s, with
+* Im = w Cl vx, so K = w Cm V/(2 Cl vx). Beating at dw from the crystal, the phase swings by
+* 2K/dw peak to peak, and the edges by that over w. The bench's 20 MHz crystal is the 16 MHz
+* one's Cm (8 fF) at 20 MHz, held at the smaller settled amplitude of the 16 and 32 MHz ones.
+let cm = 8e-15
+let cl = 7.75e-12
+let w = 2*pi*20e6
+let k = w*cm*vth_uv*1e-6/(2*cl*$vxval)
+let dw20 = w*20e-6
+let dw100 = w*100e-6
+let edge_20ppm_ps = 2*k/dw20/w*1e12
+let edge_100ppm_ps = 2*k/dw100/w*1e12
+let offset_ppm_at_100ps = 2*k/(100e-12*w)/w*1e6
+print k edge_20ppm_ps edge_100ppm_ps offset_ppm_at_100ps
+.endc
+.end

@@ -58,3 +58,30 @@ The first ibias bench took the whole macro's supply current, which changed by 1.
 DEC rests near mid-rail, so its buffer inverter draws a crowbar current that follows VDD. The
 row is on the core's bias current, so the bench now meters the slicer apart and prints its idle
 current and change beside the row. The crowbar current itself is left in the slicer for now.
+
+## VDD reached the crystal port at 20 MHz
+
+The pull bench (range H, motional arm open, C0 = 3 pF) first gave a VDD-to-port gain of
+−29.8 dB at 20 MHz at tt, so the 20 MHz ripple put 2.1 mV on the port. A 20 MHz crystal 20 ppm
+from the ripple would then swing its edges by about 1.2 ns. With XIN and XOUT held, 69 µA per
+volt of VDD went into XOUT, and the legs' PMOS gate line IBP followed VDD to only 96 %. Its
+capacitance to VSS (the bias mirror's drain, wires, the range switches' channels) against its
+capacitance to VDD sets that fraction, and every percent it lags is about 16 µS into XOUT. The
+fixes, in the order they were tried at tt and ss_cold:
+
+| change | into XOUT at ss_cold (µA/V) |
+|---|---|
+| first cut | 69 (tt) |
+| one RC filter (0.3 Mohm, 2 pF MIM to VDD) on a shared leg gate line | 24 (tt) |
+| 9 pF of PMOS gate instead of the MIM, 0.1 Mohm | 16 (tt) |
+| PMOS cascodes at L = 0.13 µm, a quarter of the drain capacitance to VDD | 12 (tt) |
+| 18 pF on the shared line, 4.6 pF of PMOS gate on VCP | 15 |
+| wider range switches | 26 |
+| one filter per leg, after its range switch | 8.9 |
+| 9 pF a leg, the filter placed at its leg | about 5 |
+
+The range switches were the trap. With the switches between the filtered line and the legs,
+their channel capacitance to RANGEB (VSS) sat on the legs' gates, and widening them to cut
+their resistance made it worse. Each leg now has its own filter behind its switch. The port
+gain is now −51 to −53 dB over the five corners. The shorter PMOS cascodes raised the bias
+current's VDD change (the ibias row) from 0.37 to 0.72 % at ss_cold, inside its 1 % limit.
