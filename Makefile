@@ -5,8 +5,8 @@ RANGE ?= H
 CONFIG := signoff/punkel.toml
 JOBS ?= $(shell nproc)
 
-# each bench holds both ranges where both apply; ripple and noise are range H only
-BENCHES_H := negr osc ibias ripple start stab noise
+# each bench holds both ranges where both apply; ripple, pull and noise are range H only
+BENCHES_H := negr osc ibias ripple pull start stab noise
 BENCHES_L := negr osc ibias start stab
 CORNERS_tt := tt
 CORNERS_ss := ss_cold,ss_hot

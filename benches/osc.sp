@@ -35,7 +35,7 @@ Cwclk CLK 0 20f
 Cbufload clkbuf 0 5f
 
 .option method=trap noinit trtol=1
-.save v(vsense) v(tsense) v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3) v(xdut.xslicer.tail) v(xdut.xslicer.dec)
+.save v(vsense) v(tsense) v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3) v(xxtal.mref) v(xdut.xslicer.tail) v(xdut.xslicer.dec)
 
 .control
 op
@@ -43,28 +43,34 @@ op
 let vc = v(vsense)
 let tc = v(tsense)
 set corner = none
+let found = 0
 if abs(vc - 1.2) < 1e-3
   if abs(tc - 27) < 0.1
     set corner = tt
+    let found = 1
   end
 end
 if abs(vc - 1.08) < 1e-3
   if abs(tc + 40) < 0.1
     set corner = ss_cold
+    let found = 1
   end
   if abs(tc - 105) < 0.1
     set corner = ss_hot
+    let found = 1
   end
 end
 if abs(vc - 1.32) < 1e-3
   if abs(tc + 40) < 0.1
     set corner = ff_cold
+    let found = 1
   end
   if abs(tc - 105) < 0.1
     set corner = ff_hot
+    let found = 1
   end
 end
-if $corner = none
+if found = 0
   echo "osc: no settled amplitude for $&vc V and $&tc C, which is no corner of the specification"
   quit 1
 end
@@ -134,7 +140,7 @@ foreach case 1 2 3 4
   let xout_t0_err_mv = (v(XOUT)[0] - $xout_op)*1000
   let t10 = 10*period
   meas tran vcm_first max vcm from=0 to=$&t10
-  let preset_err_pct = (vcm_first/abs(vcm[0]) - 1)*100
+  let preset_err_pct = (vcm_first/v(xxtal.mref)[0] - 1)*100
   print xin_t0_err_mv xout_t0_err_mv preset_err_pct
 
   * envelope growth from two windows of two cycles each
@@ -181,6 +187,15 @@ foreach case 1 2 3 4
   let xin_shift_mv = (xin_avg - $xin_op)*1000
   let xout_shift_mv = (xout_avg - $xout_op)*1000
   print xin_shift_mv xout_shift_mv xin_pp xout_pp
+
+  * drift of the pin averages over the last 2 us, to show they have settled where duty is read
+  let tearly = $tb - 2e-6
+  let tearly3 = tearly + 3*period
+  meas tran xin_avg_early avg v(XIN) from=$&tearly to=$&tearly3
+  meas tran xout_avg_early avg v(XOUT) from=$&tearly to=$&tearly3
+  let xin_drift_mv = (xin_avg - xin_avg_early)*1000
+  let xout_drift_mv = (xout_avg - xout_avg_early)*1000
+  print xin_drift_mv xout_drift_mv
 
   * slicer: lowest tail Vds, and the slew of DEC over 100 mV about the buffer's threshold
   meas tran tail_min min v(xdut.xslicer.tail) from=$&rise1 to=$&rise4

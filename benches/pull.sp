@@ -24,7 +24,7 @@ Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
 Cwclk CLK 0 20f
 Cbufload clkbuf 0 5f
 
-* the smaller settled amplitude of the two range H bench crystals, carried into .control
+* the 20 MHz crystal's settled amplitude at the corner, carried into .control
 .param xvs=1
 Vsettled settled 0 {xvs}
 Rsettled settled 0 1k
@@ -41,32 +41,38 @@ op
 let vc = v(vsense)
 let tc = v(tsense)
 set corner = none
+let found = 0
 if abs(vc - 1.2) < 1e-3
   if abs(tc - 27) < 0.1
     set corner = tt
+    let found = 1
   end
 end
 if abs(vc - 1.08) < 1e-3
   if abs(tc + 40) < 0.1
     set corner = ss_cold
+    let found = 1
   end
   if abs(tc - 105) < 0.1
     set corner = ss_hot
+    let found = 1
   end
 end
 if abs(vc - 1.32) < 1e-3
   if abs(tc + 40) < 0.1
     set corner = ff_cold
+    let found = 1
   end
   if abs(tc - 105) < 0.1
     set corner = ff_hot
+    let found = 1
   end
 end
-if $corner = none
+if found = 0
   echo "pull: no settled amplitude for $&vc V and $&tc C, which is no corner of the specification"
   quit 1
 end
-alterparam xvs = 'min(vs_h32_{$corner}, vs_h16_{$corner})'
+alterparam xvs = vs_h20_{$corner}
 reset
 op
 set vxval = $&v(settled)
@@ -80,8 +86,8 @@ print port_db vth_uv
 
 * A voltage V near the resonance moves the motional phase at K = V/(2 Lm Im) rad/s, with
 * Im = w Cl vx, so K = w Cm V/(2 Cl vx). Beating at dw from the crystal, the phase swings by
-* 2K/dw peak to peak, and the edges by that over w. The bench's 20 MHz crystal is the 16 MHz
-* one's Cm (8 fF) at 20 MHz, held at the smaller settled amplitude of the 16 and 32 MHz ones.
+* 2K/dw peak to peak, and the edges by that over w. The 20 MHz crystal has 8 fF, 7.9 mH and
+* 40 ohm, and runs at its own settled amplitude.
 let cm = 8e-15
 let cl = 7.75e-12
 let w = 2*pi*20e6

@@ -52,28 +52,34 @@ op
 let vc = v(vsense)
 let tc = v(tsense)
 set corner = none
+let found = 0
 if abs(vc - 1.2) < 1e-3
   if abs(tc - 27) < 0.1
     set corner = tt
+    let found = 1
   end
 end
 if abs(vc - 1.08) < 1e-3
   if abs(tc + 40) < 0.1
     set corner = ss_cold
+    let found = 1
   end
   if abs(tc - 105) < 0.1
     set corner = ss_hot
+    let found = 1
   end
 end
 if abs(vc - 1.32) < 1e-3
   if abs(tc + 40) < 0.1
     set corner = ff_cold
+    let found = 1
   end
   if abs(tc - 105) < 0.1
     set corner = ff_hot
+    let found = 1
   end
 end
-if $corner = none
+if found = 0
   echo "ripple: no settled amplitude for $&vc V and $&tc C, which is no corner of the specification"
   quit 1
 end

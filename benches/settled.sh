@@ -4,7 +4,7 @@
 # CORNER is one of the locked corners; the kit's corner libraries are taken from $PDK_ROOT.
 set -eu
 corner=${1:?corner (tt ss_cold ss_hot ff_cold ff_hot)}
-case=${2:?case 1 to 4 (32, 16, 8, 4 MHz)}
+case=${2:?case 1 to 5 (32, 16, 8, 4 and 20 MHz)}
 vxs=${3:?list of presets in V}
 out=${4:-build/settled/${corner}_${case}}
 : "${PDK_ROOT:?PDK_ROOT is not set}"

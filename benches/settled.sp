@@ -1,6 +1,6 @@
 * punkel settled: envelope growth against the motional preset, to find the settled amplitude
 * Outside CI. Run by benches/settled.sh CORNER CASE, which gives the corner's models and sets
-* the control variable case (1 to 4: 32, 16, 8, 4 MHz) and the list vxs of presets to try. The
+* the control variable case (1 to 5: 32, 16, 8, 4 and 20 MHz) and the list vxs of presets to try. The
 * settled differential pin amplitude is where the growth changes sign.
 .include ../cells/punkel.spice
 .include iref.inc
@@ -33,7 +33,7 @@ Cbufload clkbuf 0 5f
 
 .control
 if $?case = 0
-  echo "settled: set the control variable case (1 to 4)"
+  echo "settled: set the control variable case (1 to 5)"
   quit 2
 end
 if $?vxs = 0
@@ -55,6 +55,13 @@ if $case = 2
   alterparam xrm = 40
   alterparam xrange = 1
 end
+if $case = 5
+  set fx = 20e6
+  alterparam xlm = 7.916e-3
+  alterparam xcm = 8e-15
+  alterparam xrm = 40
+  alterparam xrange = 1
+end
 if $case = 3
   set fx = 8e6
   alterparam xlm = 32.98e-3
@@ -70,16 +77,24 @@ if $case = 4
   alterparam xrange = 0
 end
 if $fx = 0
-  echo "settled: unknown case $case (1 to 4)"
+  echo "settled: unknown case $case (1 to 5)"
   quit 2
 end
 
-* growth between two windows of two cycles, 4 us after the preset and 6 us later; trap keeps
-* the amplitude at a 64th of the period, which is all a sign change needs
+* growth between the osc bench's two windows of two cycles, at the osc bench's step, so that
+* the settled amplitude is where the figure the rows judge changes sign
 let period = 1/$fx
-let tstep = period/64
-let ta = 4e-6
-let tb = 10e-6
+let tstep = period/128
+let ta = 3e-6
+let tb = 8e-6
+if $case = 3
+  let ta = 4e-6
+  let tb = 14e-6
+end
+if $case = 4
+  let ta = 4e-6
+  let tb = 14e-6
+end
 let tend = tb + 2*period
 foreach vx $vxs
   alterparam xvx = $vx

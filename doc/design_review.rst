@@ -18,20 +18,24 @@ the design does about it and where that is shown. A second reading of the plan a
      - A preset by ``.ic`` on the motional node without ``uic`` drags XIN to hundreds of
        volts through Lm and Rm in the operating point, so every transient starts wrong.
      - serious
-     - The bench crystal holds Cm with a source in series with the arm, which steps to zero in
-       10 ps at t = 0. A 1 ps step stopped ngspice with "timestep too small" on the 16 MHz
-       crystal, so the step is 10 ps, which loses under 0.2 % of the preset at 32 MHz.
-     - osc prints ``xin_t0_err_mv``, ``xout_t0_err_mv`` (pins at t = 0 against ``.op``) and
-       ``preset_err_pct`` (largest Cm voltage over the first ten cycles against its value at
-       t = 0). The 120 % preset run is not done yet.
+     - The bench crystal circulates the preset motional current through Lm alone with a
+       current source in the operating point, which ramps to zero over a 256th of the period.
+       The arm starts at its peak current with Cm empty and the pins start at their mean. A
+       first version charged Cm instead, which put a whole amplitude of offset on each pin (see
+       the design failures).
+     - osc prints ``xin_t0_err_mv``, ``xout_t0_err_mv`` (pins at t = 0 against ``.op``),
+       ``preset_err_pct`` (largest Cm voltage over the first ten cycles against the preset's)
+       and the drift of the pin averages over the last 2 µs (``xin_drift_mv``,
+       ``xout_drift_mv``). The 120 % preset run is not done yet.
    * - R2
      - A preset above 95 % of a corner's settled amplitude grows under 0.1/ms, and at some
        corner the envelope decays.
      - serious
-     - One preset a range, given as a differential pin amplitude in ``benches/preset.inc``,
-       at about 60 % of the smallest settled amplitude over the corners.
-     - rows function and ripple_growth at every corner. The settled amplitudes are in
-       ``doc/settled_amplitude.md``.
+     - Each crystal is preset at 90 % of its own settled amplitude at each corner, given as a
+       differential pin amplitude in ``benches/preset.inc``. The settled amplitudes are where
+       the osc bench's own growth figure changes sign.
+     - rows function and ripple_growth at every corner. The settled amplitudes and their runs
+       are in ``doc/settled_amplitude.md``.
    * - R3
      - A DC-coupled slicer pair has its tail below VSS once the pin averages fall 150 to
        230 mV at ss_cold, and decides late and differently for each edge.
@@ -117,6 +121,9 @@ the design does about it and where that is shown. A second reading of the plan a
      - A 20 MHz crystal in range H is pulled by the 20 MHz ripple. The effect builds over
        hundreds of µs and no short ripple window shows it.
      - serious
-     - Still open. The fix is the VDD to crystal-port transfer at 20 MHz from simulation, and
-       the edge movement it gives a 20 MHz crystal at stated offsets.
-     - listed in ``signoff/pending`` as ripple_pulling_20m.
+     - The pull bench finds the VDD to crystal-port transfer at 20 MHz (.ac, motional arm
+       open) and turns it into the edge swing of a 20 MHz crystal (8 fF, 7.9 mH) at its own
+       settled amplitude, 20 and 100 ppm from the ripple. The first cut let 69 µA per volt of
+       VDD into XOUT through the legs' PMOS gate line. Each leg's source gate now has its own
+       RC filter to VDD behind its range switch, and the PMOS cascodes are at minimum length.
+     - own row ripple_pulling (edge swing at 20 ppm, at most 100 ps) at every corner.

@@ -6,7 +6,7 @@
 
 Leg 1 always runs while EN is high. Legs 2 to 4 take their cascode gate from VCN and their source gate from IBP through transmission gates on RANGE. When a leg is off, a small NMOS holds its cascode gate at VSS and a small PMOS holds its source gate at VDD, so it carries no current in either direction. With EN low, IBP is pulled to VDD, the bias block drives VCN to VSS and VCP to VDD, and two small long NMOS pull XIN and XOUT to VSS.
 
-IBP and VCP are decoupled to VDD and VCN to VSS with 0.6 pF of cap_cmim each, placed next to the legs.
+Each leg's source gate PGk hangs on its own filter: 0.1 MΩ of rhigh from IBP (leg 1) or from the range switch's output GLk (legs 2 to 4), and about 9 pF of PMOS gate capacitance (an inverted `sg13_lv_pmos` 80/10 µm) to VDD, a corner near 0.17 MHz. The diode node IBP itself has capacitance to VSS (the mirror drain and its wires) and cannot follow VDD at 20 MHz; every percent by which a leg's gate lags VDD costs about 4 µS of VDD-to-XOUT transconductance. The filters hold each PGk to VDD at the ripple's frequencies, and the switches sit ahead of them, so their channel capacitance to RANGE and RANGEB stays off the gates. The PMOS cascodes are at minimum length (10.4/0.13 µm), which cuts their drain capacitance to VDD on XOUT to a quarter of the first cut's 40/0.5 µm. VCP has 4.6 pF of PMOS gate to VDD and VCN 0.6 pF of cap_cmim to VSS; IBP keeps 0.6 pF of cap_cmim to VDD. Why these were added is in `doc/failures.md`, under "VDD reached the crystal port at 20 MHz".
 
 | port | direction | function |
 |---|---|---|
@@ -59,9 +59,12 @@ Junction areas and perimeters of every MOS follow the kit's formulas (z1 = 0.34 
 |---|---|---|---|
 | gm | XN1 to XN4 | 40 / 0.5, 8 | input, 35 µA each |
 | gm | XNC1 to XNC4 | 40 / 0.5, 8 | NMOS cascode |
-| gm | XPC1 to XPC4 | 40 / 0.5, 8 | PMOS cascode |
+| gm | XPC1 to XPC4 | 10.4 / 0.13, 2 | PMOS cascode, minimum L for low drain capacitance |
 | gm | XP1 to XP4 | 40 / 1, 8 | PMOS source |
-| gm | XPD, XPCD | 11.43 / 1 and 11.43 / 0.5, 2 | diode side at 10 µA |
+| gm | XPD, XPCD | 11.43 / 1, 2 and 2.972 / 0.13, 1 | diode side at 10 µA |
+| gm | XRPG1 to XRPG4 | rhigh 0.5 / 30.9 | leg gate filters, 0.1 MΩ |
+| gm | XCPG1 to XCPG4 | PMOS 80 / 10, 8 | leg gate filters, about 9 pF to VDD |
+| gm | XCVCP | PMOS 40 / 10, 4 | VCP to VDD, 4.6 pF |
 | gm | switches, pull-ups, pull-downs | 0.5 / 0.13 (N), 1 / 0.13 (P) | gate lines only |
 | gm | XXIDN, XXODN | 0.3 / 0.5 | pin pull-downs |
 | bias | XRB, XRT, XRC | 16 / 2, 64 / 0.5, 64 / 1 | reference, four units |
@@ -70,12 +73,13 @@ Junction areas and perimeters of every MOS follow the kit's formulas (z1 = 0.34 
 | bias | XKPB, XKPT | 3.3 / 2 under 52 / 2 | VCP sink, long top |
 | bias | XPR | 2.4 / 1 | PMOS source replica |
 | bias | XP1 to XP4, XPC1 to XPC3 | 2.857 / 1 and 2.857 / 0.5 a unit | leg densities at 2.5 µA |
+| bias | XPCR | 0.743 / 0.13 | leg cascode density, makes VCP |
 | bias | XNR, XNCR | 3 / 0.5, 2.857 / 0.5 | input and cascode replicas |
 | bias | XNB | 2 / 2 | slicer bias at 5 µA |
 
 ## Results
 
-All figures are from the schematics with the cells above (transistors, kit resistors and capacitors). The testbench loads the core as the top cell does: the bias block, 1 MΩ rhigh feedback (`w=0.5u l=367.5u` stand-in), 8 pF cap_cmim plus 1 pF on each pin, C0 = 3 pF, and IREF from two stacked `sg13_lv_pmos` (16 µm wide) with gates tracking VDD. The negative resistance is −Re(V(XIN, XOUT)/I) for a 1 A AC source between the pins, at 32 MHz in H and 8 MHz in L. The transconductance is the short-circuit value at the same frequencies (XOUT held by 1 F, XIN driven through 1 F). The VDD change is the supply source's current at .op at 1.08 and 1.32 V, with the corner's process and temperature. Currents are at the corner's own VDD.
+All figures in this section and the next are from the first cut's schematics, before the leg gate filters and the short PMOS cascodes went in (XPC 40/0.5 µm, XPCR 2.857/0.5 µm), run on a hand testbench. The current cells' figures are those of the sign-off run in the README. The testbench loads the core as the top cell does: the bias block, 1 MΩ rhigh feedback (`w=0.5u l=367.5u` stand-in), 8 pF cap_cmim plus 1 pF on each pin, C0 = 3 pF, and IREF from two stacked `sg13_lv_pmos` (16 µm wide) with gates tracking VDD. The negative resistance is −Re(V(XIN, XOUT)/I) for a 1 A AC source between the pins, at 32 MHz in H and 8 MHz in L. The transconductance is the short-circuit value at the same frequencies (XOUT held by 1 F, XIN driven through 1 F). The VDD change is the supply source's current at .op at 1.08 and 1.32 V, with the corner's process and temperature. Currents are at the corner's own VDD.
 
 | corner | −R H (Ω) | −R L (Ω) | gm H (mS) | gm L (mS) | I core H / L (µA) | I bias (µA) | VDD change H / L (%) |
 |---|---|---|---|---|---|---|---|

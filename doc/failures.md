@@ -7,8 +7,9 @@ schematic runs at the corner given.
 
 The bench crystal's preset source first stepped from its value to zero in 1 ps. On the 16 MHz
 crystal at tt (484 V across Cm) ngspice stopped with "timestep too small" on the source's
-branch right after t = 0. The step is now 10 ps, which is 0.2 % of a 32 MHz period and loses
-no measurable preset (`preset_err_pct` stays under 1 %).
+branch right after t = 0. A 10 ps step then stopped it on the 4 MHz crystal at a 1.6 V preset
+(1030 V across Cm). The preset is now a ramp over a 256th of the period, which starts the arm
+0.7 degrees late and loses no measurable preset (`preset_err_pct` stays under 1 %).
 
 ## Gear integration damped the crystal
 
@@ -33,7 +34,8 @@ internal crossings showed the shift already on the slicer's inputs, and XOUT's c
 at 0.78 V against XIN's 0.16 V: the pin averages were still moving from the preset, because
 they settle through the 1 Mohm feedback resistor in about 10 µs. With XOUT that high its PMOS
 stack left saturation at the top of the swing and passed VDD's ripple straight on. The ripple
-now starts at 6 µs, and the same tt case gives 36 ps.
+now starts at 6 µs, and the same tt case gives 36 ps. The averages moved that far because of
+the preset itself, which is told under "The preset kicked the pin averages".
 
 ## The ripple figure depended on the step before the window
 
@@ -85,3 +87,20 @@ their channel capacitance to RANGEB (VSS) sat on the legs' gates, and widening t
 their resistance made it worse. Each leg now has its own filter behind its switch. The port
 gain is now −51 to −53 dB over the five corners. The shorter PMOS cascodes raised the bias
 current's VDD change (the ibias row) from 0.37 to 0.72 % at ss_cold, inside its 1 % limit.
+
+## The preset kicked the pin averages
+
+The first bench crystal charged Cm to the preset through a source in series with the arm, so
+the arm started at its peak voltage with no current. The pins, which integrate the arm current,
+then start at an extreme of their swing while `.op` has put them at their mean, so each pin
+carries a whole amplitude of offset at t = 0. At ss_cold on the 32 MHz crystal at a 0.91 V
+preset, XIN's cycle average fell from 0.38 V to 0.02 V within 1 µs and XOUT's rose to 0.78 V.
+The offset then leaked through the feedback resistor with a time constant of about 12 µs, and
+after 40 µs the two averages were still 30 mV apart. The envelope followed the bias, so every
+growth figure read in the first 15 µs was off, and the first table of settled amplitudes, found
+from such figures, read up to 35 % high.
+
+The preset is now a current source across Lm, which circulates the peak motional current
+through Lm alone in the operating point and ramps to zero. The arm starts at its peak current
+with Cm empty, and the pins start at their mean. In the same run the averages moved by 15 mV
+over 20 µs instead of 400 mV. The settled amplitudes were found again with this preset.
