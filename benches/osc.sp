@@ -196,6 +196,11 @@ foreach case 1 2 3 4
   let xin_drift_mv = (xin_avg - xin_avg_early)*1000
   let xout_drift_mv = (xout_avg - xout_avg_early)*1000
   print xin_drift_mv xout_drift_mv
+  let pin_drift_mv = abs(xin_drift_mv)
+  if abs(xout_drift_mv) > pin_drift_mv
+    let pin_drift_mv = abs(xout_drift_mv)
+  end
+  echo "pin_drift_mv = $&pin_drift_mv"
 
   * slicer: lowest tail Vds, and the slew of DEC over 100 mV about the buffer's threshold
   meas tran tail_min min v(xdut.xslicer.tail) from=$&rise1 to=$&rise4

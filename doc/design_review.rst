@@ -84,17 +84,22 @@ the design does about it and where that is shown. A second reading of the plan a
      - The rippled run restarts step control at each ripple corner and the clean run does not,
        which gives up to 320 ps of false shift over a long window.
      - serious
-     - The clean run keeps the ripple source at zero amplitude, both use one fixed 50 ps
-       step, and the ripple starts at 0.5 µs. The two ripple delays give two clean runs with
-       different breakpoints, which serve as the null pair.
-     - ripple prints ``null_ps_f32`` and ``null_ps_f16`` (at most 2 ps). The run at half
-       the step is not done yet.
+     - The clean run keeps the ripple source at zero amplitude, so both runs share every
+       breakpoint. Both use a 0.25 ns maximum step, held to 50 ps or less from 5.95 µs on by a
+       zero-amplitude tick, and the ripple starts at 6 µs. CI runs one ripple delay a crystal.
+       A null pair, two clean runs whose ripple sources start 3.125 ns apart so that their
+       breakpoints differ, was run once outside CI.
+     - The null pair at ss_cold with the present cells and presets gave 0.020 ps (32 MHz) and
+       0.044 ps (16 MHz), against 2 ps allowed. ``edges.tcl`` prints ``null_ps_*`` whenever a
+       run folder holds two delays. Halving both steps moved the tt figure by 0.02 ps on an
+       earlier version of the cells (see the design failures).
    * - R9
      - A 32 µs ripple window at a 20 ps step is 16 to 53 minutes a corner.
      - serious
-     - Short windows (1.4 µs of edges), two ripple delays a crystal, and ``minutes`` set
+     - Short windows (0.55 µs of edges), one ripple delay a crystal, and ``minutes`` set
        above each bench's measured time.
-     - the wall time of a whole ``signoff run`` in a clean clone.
+     - A whole ``signoff run`` with six jobs took 29 minutes on 2026-12-25; the ripple bench
+       at one corner took 17 to 25 minutes of it.
    * - R10
      - -R was budgeted at nominal MIM, not at the wcs corner.
      - minor
@@ -114,9 +119,14 @@ the design does about it and where that is shown. A second reading of the plan a
      - Ripple and duty are judged at 60 % of the smallest settled amplitude, where the stack
        stays nearly saturated, so the clipping of normal operation is never seen.
      - serious
-     - Still open. The fix is a preset near 90 % of each crystal's own settled amplitude at
-       each corner, judged once the pin averages settle.
-     - listed in ``signoff/pending`` as preset_near_settled.
+     - Every crystal is now preset at 90 % of its own settled amplitude at each corner. Finding
+       those amplitudes showed that the old preset, which charged Cm, shifted the pin averages
+       by a whole amplitude. The preset now circulates the current through Lm, and over the
+       last 2 µs before duty is read the averages move by at most 10.6 mV (16 MHz, ff_hot).
+       At this amplitude the ripple shift is at most 88.7 ps (16 MHz, ss_cold), inside the
+       100 ps limit, and duty stays within 47.3 to 50.3 %.
+     - rows ripple, duty and duty_mismatch at the new presets, and own row pin_settling (at
+       most 20 mV of drift).
    * - C2
      - A 20 MHz crystal in range H is pulled by the 20 MHz ripple. The effect builds over
        hundreds of µs and no short ripple window shows it.

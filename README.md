@@ -44,10 +44,34 @@ depends on VDD.
 ## Results
 
 All figures below come from the schematic (transistors with estimated wire loads; no block is
-drawn yet). Each names the run that made it. The limits are the specification's, locked in
-`signoff/punkel.limits.toml`; `signoff/pending` lists what is not met or not built.
+drawn yet), from one `signoff run signoff/punkel.toml` on 2026-12-25 over the five corners,
+with 16 fixed-seed mismatch samples at tt for the duty row. The worst figure and its corner are
+given. The limits are the specification's, locked in `signoff/punkel.limits.toml`, and the last
+three rows are our own. `signoff/pending` lists what is not met or not built.
 
-RESULTS_TABLE
+| row | limit | worst (schematic) | at | status |
+|---|---|---|---|---|
+| negative resistance, H, 32 MHz, C0 = 3 pF | ≥ 120 Ω | 185 Ω | ff_hot | met |
+| negative resistance, L, 8 MHz, C0 = 3 pF | ≥ 450 Ω | 740 Ω | ff_hot | met |
+| core bias current change, 1.08 to 1.32 V | ≤ 1 % | 0.72 % | ss_cold | met |
+| edge move under 100 mV, 20 MHz VDD ripple, H | ≤ 100 ps | 88.7 ps (16 MHz) | ss_cold | met |
+| duty cycle, 4, 8, 16, 32 MHz | 45 to 55 % | 47.3 % | ff_cold | met |
+| duty cycle under mismatch, 16 samples | 45 to 55 % | 47.3 % | tt | met |
+| supply current, H, 32 MHz | ≤ 300 µA | 211 µA | tt | met |
+| supply current, L, 8 MHz | ≤ 120 µA | 77.8 µA | tt | met |
+| model agreement on −R at 32 MHz | ≤ 10 % | not built | | pending |
+| input-referred noise at 32 MHz (stretch, .noise estimate) | ≤ 10 nV/√Hz | 14.6 nV/√Hz | ff_hot | missed |
+| edge move under ripple (stretch) | ≤ 30 ps | 88.7 ps | ss_cold | missed |
+| envelope growth from 90 % of the settled amplitude, 32 and 8 MHz | ≥ 0.1/ms | 0.41/ms (8 MHz) | tt | met |
+| envelope growth in the ripple bench | ≥ 0.1/ms | 0.55/ms | ss_cold | met |
+| start-up: pin averages within 5 mV after EN rises | ≤ 50 µs | 29.4 µs | ss_cold | met |
+| phase margin of the self-bias loop | ≥ 45° | 70.7° | ss_hot | met |
+| edge swing of a 20 MHz crystal 20 ppm from the ripple | ≤ 100 ps | 72.9 ps | ff_hot | met |
+| pin average drift over the last 2 µs before duty is read | ≤ 20 mV | 10.6 mV (16 MHz) | ff_hot | met |
+
+Every transient bench presets each crystal at 90 % of its own settled amplitude at the corner
+(`doc/settled_amplitude.md`), so ripple and duty are judged with the clipping of normal
+operation in place.
 
 ## Using it
 
@@ -69,7 +93,7 @@ line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that f
 | folder | contents |
 |---|---|
 | `cells/` | one block a file: `punkel_bias`, `punkel_gm`, `punkel_rfb`, `punkel_slicer` and the top `punkel` |
-| `benches/` | ngspice decks (negr, osc, ibias, ripple, start, stab, noise), the bench crystal, reference source and preset, and `edges.tcl`, the ripple bench's edge comparison |
+| `benches/` | ngspice decks (negr, osc, ibias, ripple, pull, start, stab, noise), the bench crystal, reference source and presets, `edges.tcl` (the ripple bench's edge comparison), and `settled.sh` with `settled.sp`, which find the settled amplitudes outside CI |
 | `signoff/` | the configuration `punkel.toml`, the locked limits, `pending` |
 | `tests/` | tests of `edges.tcl`, `cases/` (own inputs), `faults/` (planted bugs as patches) |
 | `doc/` | design review, design notes, the settled amplitudes, design failures |

@@ -115,7 +115,7 @@ The table below is from .op at ss_cold (ss, 1.08 V, −40 °C) in range H. For t
 | XPD diode-side source | 0.551 | 0.138 | 0.284 | sat | 0.284 | sat | 0.284 | sat |
 | XPCD diode-side cascode | 0.568 | 0.120 | 0.267 | sat | 0.267 | sat | 0.267 | sat |
 
-At rest every core device is saturated with at least 90 mV beyond Vdsat. A 0.3 V swing pushes the NMOS pair into triode at the bottom and the PMOS cascode at the top, so the amplitude is clipped there.
+At rest every core device is saturated with at least 90 mV beyond Vdsat. A 0.3 V swing pushes the NMOS pair into triode at the bottom and the PMOS cascode at the top, so the amplitude is clipped there. The settled amplitudes in `doc/settled_amplitude.md` are 0.37 to 0.75 V a pin at ss_cold, so in normal operation the stack leaves saturation at both ends of every cycle, and the ripple and duty benches start near that amplitude to judge it.
 
 ## Limits of this first cut
 
