@@ -98,8 +98,9 @@ the design does about it and where that is shown. A second reading of the plan a
      - serious
      - Short windows (0.55 µs of edges), one ripple delay a crystal, and ``minutes`` set
        above each bench's measured time.
-     - A whole ``signoff run`` with six jobs took 29 minutes on 2026-12-25; the ripple bench
-       at one corner took 17 to 25 minutes of it.
+     - ``.ci/run`` in a clean clone took 30 minutes with eight jobs on 2026-12-25, and a
+       whole ``signoff run`` with six jobs 29 minutes. The ripple bench at one corner takes 17
+       to 25 minutes of it.
    * - R10
      - -R was budgeted at nominal MIM, not at the wcs corner.
      - minor

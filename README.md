@@ -44,8 +44,8 @@ depends on VDD.
 ## Results
 
 All figures below come from the schematic (transistors with estimated wire loads; no block is
-drawn yet), from one `signoff run signoff/punkel.toml` on 2026-12-25 over the five corners,
-with 16 fixed-seed mismatch samples at tt for the duty row. The worst figure and its corner are
+drawn yet), from the `signoff run signoff/punkel.toml` that `make test` made in a clean clone
+on 2026-12-25, over the five corners with 16 fixed-seed mismatch samples at tt for the duty row. The worst figure and its corner are
 given. The limits are the specification's, locked in `signoff/punkel.limits.toml`, and the last
 three rows are our own. `signoff/pending` lists what is not met or not built.
 
