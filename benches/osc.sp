@@ -8,11 +8,8 @@
 .param vdd=1.2
 .param xrange=1 xlm=4.1224m xcm=6f xrm=40 xvx=0.5
 
-* supply and temperature, read back to pick the corner's preset
-Vsense vsense 0 {vdd}
-Rsense vsense 0 1k
-Btsense tsense 0 V=temper
-Rtsense tsense 0 1k
+* the corner's name, for its presets
+.include corner.inc
 
 * supply with its meter, reference and static pins
 Vsupply supply 0 {vdd}
@@ -38,43 +35,6 @@ Cbufload clkbuf 0 5f
 .save v(vsense) v(tsense) v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3) v(xxtal.mref) v(xdut.xslicer.tail) v(xdut.xslicer.dec)
 
 .control
-op
-* the corner, from the supply and temperature signoff gives
-let vc = v(vsense)
-let tc = v(tsense)
-set corner = none
-let found = 0
-if abs(vc - 1.2) < 1e-3
-  if abs(tc - 27) < 0.1
-    set corner = tt
-    let found = 1
-  end
-end
-if abs(vc - 1.08) < 1e-3
-  if abs(tc + 40) < 0.1
-    set corner = ss_cold
-    let found = 1
-  end
-  if abs(tc - 105) < 0.1
-    set corner = ss_hot
-    let found = 1
-  end
-end
-if abs(vc - 1.32) < 1e-3
-  if abs(tc + 40) < 0.1
-    set corner = ff_cold
-    let found = 1
-  end
-  if abs(tc - 105) < 0.1
-    set corner = ff_hot
-    let found = 1
-  end
-end
-if found = 0
-  echo "osc: no settled amplitude for $&vc V and $&tc C, which is no corner of the specification"
-  quit 1
-end
-
 * cases 1 to 4: 32, 16, 8 and 4 MHz; crystal frequency, Lm, Cm, ESR, range, growth window start, end
 foreach case 1 2 3 4
   if $case = 1

@@ -29,49 +29,10 @@ Cbufload clkbuf 0 5f
 Vsettled settled 0 {xvs}
 Rsettled settled 0 1k
 
-* supply and temperature, read back to pick the corner's preset
-Vsense vsense 0 {vdd}
-Rsense vsense 0 1k
-Btsense tsense 0 V=temper
-Rtsense tsense 0 1k
+* the corner's name, for its presets
+.include corner.inc
 
 .control
-op
-* the corner, from the supply and temperature signoff gives
-let vc = v(vsense)
-let tc = v(tsense)
-set corner = none
-let found = 0
-if abs(vc - 1.2) < 1e-3
-  if abs(tc - 27) < 0.1
-    set corner = tt
-    let found = 1
-  end
-end
-if abs(vc - 1.08) < 1e-3
-  if abs(tc + 40) < 0.1
-    set corner = ss_cold
-    let found = 1
-  end
-  if abs(tc - 105) < 0.1
-    set corner = ss_hot
-    let found = 1
-  end
-end
-if abs(vc - 1.32) < 1e-3
-  if abs(tc + 40) < 0.1
-    set corner = ff_cold
-    let found = 1
-  end
-  if abs(tc - 105) < 0.1
-    set corner = ff_hot
-    let found = 1
-  end
-end
-if found = 0
-  echo "pull: no settled amplitude for $&vc V and $&tc C, which is no corner of the specification"
-  quit 1
-end
 alterparam xvs = vs_h20_{$corner}
 reset
 op
@@ -96,7 +57,6 @@ let dw20 = w*20e-6
 let dw100 = w*100e-6
 let edge_20ppm_ps = 2*k/dw20/w*1e12
 let edge_100ppm_ps = 2*k/dw100/w*1e12
-let offset_ppm_at_100ps = 2*k/(100e-12*w)/w*1e6
-print k edge_20ppm_ps edge_100ppm_ps offset_ppm_at_100ps
+print k edge_20ppm_ps edge_100ppm_ps
 .endc
 .end

@@ -8,11 +8,8 @@
 .param vdd=1.2
 .param xlm=4.1224m xcm=6f xvx=0.5 amplitude=1 delay=0
 
-* supply and temperature, read back to pick the corner's preset
-Vsense vsense 0 {vdd}
-Rsense vsense 0 1k
-Btsense tsense 0 V=temper
-Rtsense tsense 0 1k
+* the corner's name, for its presets
+.include corner.inc
 
 * 100 mV pp inside 1.08 to 1.32 V: centred at tt, up only at 1.08 V, down only at 1.32 V
 .param riplow='min(max(vdd - 0.05, 1.08), 1.22) - vdd' riphigh='riplow + 0.1'
@@ -47,43 +44,6 @@ Cbufload clkbuf 0 5f
 .save v(vsense) v(tsense) v(CLK) v(VDD) v(xxtal.m2) v(xxtal.m3)
 
 .control
-op
-* the corner, from the supply and temperature signoff gives
-let vc = v(vsense)
-let tc = v(tsense)
-set corner = none
-let found = 0
-if abs(vc - 1.2) < 1e-3
-  if abs(tc - 27) < 0.1
-    set corner = tt
-    let found = 1
-  end
-end
-if abs(vc - 1.08) < 1e-3
-  if abs(tc + 40) < 0.1
-    set corner = ss_cold
-    let found = 1
-  end
-  if abs(tc - 105) < 0.1
-    set corner = ss_hot
-    let found = 1
-  end
-end
-if abs(vc - 1.32) < 1e-3
-  if abs(tc + 40) < 0.1
-    set corner = ff_cold
-    let found = 1
-  end
-  if abs(tc - 105) < 0.1
-    set corner = ff_hot
-    let found = 1
-  end
-end
-if found = 0
-  echo "ripple: no settled amplitude for $&vc V and $&tc C, which is no corner of the specification"
-  quit 1
-end
-
 set wr_singlescale
 set wr_vecnames
 * crystals 32 and 16 MHz; clean and rippled runs

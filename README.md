@@ -93,7 +93,7 @@ line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that f
 | folder | contents |
 |---|---|
 | `cells/` | one block a file: `punkel_bias`, `punkel_gm`, `punkel_rfb`, `punkel_slicer` and the top `punkel` |
-| `benches/` | ngspice decks (negr, osc, ibias, ripple, pull, start, stab, noise), the bench crystal, reference source and presets, `edges.tcl` (the ripple bench's edge comparison), and `settled.sh` with `settled.sp`, which find the settled amplitudes outside CI |
+| `benches/` | ngspice decks (negr, osc, ibias, ripple, pull, start, stab, noise), the bench crystal, reference source, presets and corner lookup, `edges.tcl` (the ripple bench's edge comparison), and `settled.sh` with `settled.sp`, which find the settled amplitudes outside CI |
 | `signoff/` | the configuration `punkel.toml`, the locked limits, `pending` |
 | `tests/` | tests of `edges.tcl`, `cases/` (own inputs), `faults/` (planted bugs as patches) |
 | `doc/` | design review, design notes, the settled amplitudes, design failures |

@@ -104,3 +104,14 @@ The preset is now a current source across Lm, which circulates the peak motional
 through Lm alone in the operating point and ramps to zero. The arm starts at its peak current
 with Cm empty, and the pins start at their mean. In the same run the averages moved by 15 mV
 over 20 µs instead of 400 mV. The settled amplitudes were found again with this preset.
+
+## The corner lookup voided runs
+
+The benches that preset each crystal by corner read the corner back from the supply and
+temperature in `.control`. The first lookup tested `if $corner = none`, which ngspice expands to
+a comparison of vectors named after the corner. It went the right way but logged "vector tt is
+not available", and signoff voids a run on any ngspice error, so the osc run at tt gave no
+figures. The lookup now keeps a numeric flag. In the pull bench an `alterparam` value with a
+space after a comma was cut at the space and stopped the deck. The lookup now lives once, in
+`benches/corner.inc`, and stops with an error naming the supply and temperature when they are
+no corner of the specification.
