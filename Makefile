@@ -6,8 +6,8 @@ CONFIG := signoff/punkel.toml
 JOBS ?= $(shell nproc)
 
 # each bench holds both ranges where both apply; ripple, pull and noise are range H only
-BENCHES_H := negr osc ibias ripple pull start stab noise
-BENCHES_L := negr osc ibias start stab
+BENCHES_H := negr osc ibias ripple pull start stab noise loop
+BENCHES_L := negr osc ibias start stab loop
 CORNERS_tt := tt
 CORNERS_ss := ss_cold,ss_hot
 CORNERS_ff := ff_cold,ff_hot
@@ -16,7 +16,7 @@ CORNERS_ss_hot := ss_hot
 CORNERS_ff_cold := ff_cold
 CORNERS_ff_hot := ff_hot
 
-.PHONY: sim test layout lvs pex model
+.PHONY: sim test layout lvs pex model ripple-phase
 
 sim:
 	@test -n "$(CORNERS_$(CORNER))" || { echo "make sim: unknown corner '$(CORNER)' (tt, ss, ff, ss_cold, ss_hot, ff_cold, ff_hot)" >&2; exit 2; }
@@ -26,5 +26,24 @@ sim:
 test:
 	@bash tests/run.sh
 
-layout lvs pex model:
+# outside CI: the ripple bench at four ripple phases a crystal, one corner (CORNER=ss_cold)
+ripple-phase:
+	@bash benches/phase_sweep.sh $(CORNER)
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# punkel_gm drawn, then checked: the kit's DRC, the match, our own layout rules
+layout:
+	$(MAGIC) layout/punkel_gm.tcl
+
+lvs: layout
+	signoff run signoff/punkel_core.toml --only drc,lvs
+	$${PYTHON_EXE:-python3} layout/rules.py build/layout/punkel_gm.gds
+
+# negr and osc on the extracted core at one corner
+pex: layout
+	@test -n "$(CORNERS_$(CORNER))" || { echo "make pex: unknown corner '$(CORNER)' (tt, ss, ff, ss_cold, ss_hot, ff_cold, ff_hot)" >&2; exit 2; }
+	signoff sim $(CONFIG) negr osc --corner $(CORNERS_$(CORNER)) --samples 0 -j 2 --out build/layout/pex/$(CORNER)
+
+model:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2

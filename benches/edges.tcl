@@ -43,8 +43,13 @@ proc edges::crossings {wave from to} {
     foreach sample [lrange $wave 1 end] {
         lassign $sample t1 c1 v1
         set f1 [expr {$c1 - $v1/2.0}]
-        if {$t1 <= $t0} {
-            error "edges: time does not increase at $t1 s"
+        if {$t1 < $t0} {
+            error "edges: time goes back at $t1 s"
+        }
+
+        # ngspice can write one time point several times where breakpoints meet
+        if {$t1 == $t0} {
+            continue
         }
         if {($f0 < 0 && $f1 >= 0) || ($f0 >= 0 && $f1 < 0)} {
             set time [expr {$t0 + $f0/($f0 - $f1)*($t1 - $t0)}]
@@ -58,25 +63,89 @@ proc edges::crossings {wave from to} {
     return $found
 }
 
+# Clock period from the spacing of like edges over the whole run, in s.
+proc edges::period {found} {
+    set spacings {}
+    foreach direction {rise fall} {
+        set last {}
+        foreach edge $found {
+            lassign $edge time kind
+            if {$kind ne $direction} {
+                continue
+            }
+            if {$last ne {}} {
+                lappend spacings [expr {$time - $last}]
+            }
+            set last $time
+        }
+    }
+    if {[llength $spacings] == 0} {
+        error "edges: too few clock edges to tell the period"
+    }
+    set spacings [lsort -real $spacings]
+    return [lindex $spacings [expr {[llength $spacings]/2}]]
+}
+
 # Largest move of any edge of one run against the same edge of the other, in s.
+# Each edge of the reference is paired with the nearest edge of the other run, searched over
+# the whole run, which must have the same direction and lie within half a period. An edge that
+# crosses a window end in one run only is then still paired. Edges within an eighth of a period
+# of either end are left out, since their partners may fall past the end of the file. An edge
+# left without a partner in either run fails.
 proc edges::largest_shift {reference other from to} {
-    set first [crossings $reference $from $to]
-    set second [crossings $other $from $to]
+    set whole [crossings $reference -Inf Inf]
+    if {[llength $whole] < 3} {
+        error "edges: no clock edge between $from and $to s"
+    }
+    set half [expr {[period $whole]/2.0}]
+    set margin [expr {$half/4.0}]
+    set inner_from [expr {$from + $margin}]
+    set inner_to [expr {$to - $margin}]
+    set first [crossings $reference $inner_from $inner_to]
     if {[llength $first] == 0} {
         error "edges: no clock edge between $from and $to s"
     }
-    if {[llength $first] != [llength $second]} {
-        error "edges: [llength $first] edges against [llength $second] between $from and $to s"
-    }
+    set second [crossings $other -Inf Inf]
+
     set worst 0.0
-    foreach one $first two $second {
-        if {[lindex $one 1] ne [lindex $two 1]} {
-            error "edges: a [lindex $one 1] edge at [lindex $one 0] s meets a [lindex $two 1] edge"
+    set used {}
+    foreach one $first {
+        lassign $one time kind
+        set nearest -1
+        set distance Inf
+        set index 0
+        foreach two $second {
+            set gap [expr {abs([lindex $two 0] - $time)}]
+            if {$gap < $distance} {
+                set distance $gap
+                set nearest $index
+            }
+            incr index
         }
-        set move [expr {abs([lindex $two 0] - [lindex $one 0])}]
-        if {$move > $worst} {
-            set worst $move
+        if {$nearest < 0 || $distance > $half} {
+            error [format "edges: the %s edge at %.3f ns has no edge within half a period in the other run" $kind [expr {$time*1e9}]]
         }
+        set partner [lindex $second $nearest]
+        if {[lindex $partner 1] ne $kind} {
+            error [format "edges: the %s edge at %.3f ns meets a %s edge at %.3f ns" $kind [expr {$time*1e9}] [lindex $partner 1] [expr {[lindex $partner 0]*1e9}]]
+        }
+        if {$nearest in $used} {
+            error [format "edges: the %s edge at %.3f ns pairs with two edges" $kind [expr {[lindex $partner 0]*1e9}]]
+        }
+        lappend used $nearest
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+
+    # every edge of the other run inside the window must have found its partner
+    set index 0
+    foreach two $second {
+        lassign $two time kind
+        if {$time >= $inner_from && $time <= $inner_to && $index ni $used} {
+            error [format "edges: the %s edge at %.3f ns in the other run has no partner" $kind [expr {$time*1e9}]]
+        }
+        incr index
     }
     return $worst
 }

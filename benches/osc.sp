@@ -6,7 +6,14 @@
 
 * bench defaults; signoff sets vdd per corner
 .param vdd=1.2
-.param xrange=1 xlm=4.1224m xcm=6f xrm=40 xvx=0.5
+* small_c0=1 runs the 16 and 4 MHz crystals with 1 pF of shunt capacitance instead of the four
+* bench crystals, and prints their duty as duty_c1
+.param small_c0=0
+Vsmallc0 smallc0flag 0 {small_c0}
+Rsmallc0 smallc0flag 0 1k
+.param xrange=1 xlm=4.1224m xcm=6f xrm=40 xvx=0.5 xc0=3p xfilt=0.4
+Vfiltset filtset 0 {xfilt}
+Rfiltset filtset 0 1k
 
 * the corner's name, for its presets
 .include corner.inc
@@ -24,19 +31,30 @@ Rrange rangedrv RANGE 1k
 Xdut VDDDUT 0 XIN XOUT IREF EN RANGE CLK punkel
 
 * crystal, pads and board, clock load
-Xxtal XIN XOUT crystal lm={xlm} cm={xcm} rm={xrm} c0=3p vx={xvx}
+Xxtal XIN XOUT crystal lm={xlm} cm={xcm} rm={xrm} c0={xc0} vx={xvx}
 Cpadin XIN 0 1p
 Cpadout XOUT 0 1p
 Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
 Cwclk CLK 0 20f
 Cbufload clkbuf 0 5f
 
+* the loop's filter node starts at its regulated value, as the crystal starts near its swing
+.ic v(xdut.xagc.filt)={xfilt}
+
 .option method=trap noinit trtol=1
-.save v(vsense) v(tsense) v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3) v(xxtal.mref) v(xdut.xslicer.tail) v(xdut.xslicer.dec)
+.save v(vsense) v(tsense) v(smallc0flag) v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3) v(xxtal.mref) v(xdut.xslicer.tail) v(xdut.xslicer.dec) v(xdut.vcn) v(xdut.vcp) v(xdut.xagc.filt) v(filtset)
 
 .control
 * cases 1 to 4: 32, 16, 8 and 4 MHz; crystal frequency, Lm, Cm, ESR, range, growth window start, end
-foreach case 1 2 3 4
+* cases 5 and 6: the 16 and 4 MHz crystals with 1 pF of shunt capacitance, where -R is highest
+op
+if v(smallc0flag) > 0.5
+  set cases = ( 5 6 )
+else
+  set cases = ( 1 2 3 4 )
+end
+foreach case $cases
+  set c0 = 3e-12
   if $case = 1
     set fx = 32e6
     set xname = h32
@@ -44,8 +62,8 @@ foreach case 1 2 3 4
     set cm = 6e-15
     set rm = 40
     set rg = 1
-    set ta = 3e-6
-    set tb = 8e-6
+    set ta = 2e-6
+    set tb = 5e-6
   end
   if $case = 2
     set fx = 16e6
@@ -54,8 +72,8 @@ foreach case 1 2 3 4
     set cm = 8e-15
     set rm = 40
     set rg = 1
-    set ta = 3e-6
-    set tb = 8e-6
+    set ta = 2e-6
+    set tb = 5e-6
   end
   if $case = 3
     set fx = 8e6
@@ -64,8 +82,19 @@ foreach case 1 2 3 4
     set cm = 12e-15
     set rm = 150
     set rg = 0
-    set ta = 4e-6
-    set tb = 14e-6
+    set ta = 3e-6
+    set tb = 9e-6
+  end
+  if $case = 5
+    set fx = 16e6
+    set xname = h16c1
+    set lm = 12.368e-3
+    set cm = 8e-15
+    set rm = 40
+    set rg = 1
+    set ta = 2e-6
+    set tb = 5e-6
+    set c0 = 1e-12
   end
   if $case = 4
     set fx = 4e6
@@ -74,15 +103,28 @@ foreach case 1 2 3 4
     set cm = 12e-15
     set rm = 150
     set rg = 0
-    set ta = 4e-6
-    set tb = 14e-6
+    set ta = 3e-6
+    set tb = 9e-6
+  end
+  if $case = 6
+    set fx = 4e6
+    set xname = l4c1
+    set lm = 131.9e-3
+    set cm = 12e-15
+    set rm = 150
+    set rg = 0
+    set ta = 3e-6
+    set tb = 9e-6
+    set c0 = 1e-12
   end
 
   alterparam xlm = $lm
   alterparam xcm = $cm
   alterparam xrm = $rm
   alterparam xrange = $rg
+  alterparam xc0 = $c0
   alterparam xvx = 'preset_fraction*vs_{$xname}_{$corner}'
+  alterparam xfilt = 'vf_{$xname}_{$corner}'
   reset
 
   op
@@ -101,7 +143,8 @@ foreach case 1 2 3 4
   let t10 = 10*period
   meas tran vcm_first max vcm from=0 to=$&t10
   let preset_err_pct = (vcm_first/v(xxtal.mref)[0] - 1)*100
-  print xin_t0_err_mv xout_t0_err_mv preset_err_pct
+  let filt_t0_err_mv = (v(xdut.xagc.filt)[0] - v(filtset)[0])*1000
+  print xin_t0_err_mv xout_t0_err_mv preset_err_pct filt_t0_err_mv
 
   * envelope growth from two windows of two cycles each
   let wa = $ta + 2*period
@@ -121,6 +164,12 @@ foreach case 1 2 3 4
   if $case = 4
     echo "growth_4m = $&rate"
   end
+  if $case = 5
+    echo "growth_16m_c1 = $&rate"
+  end
+  if $case = 6
+    echo "growth_4m_c1 = $&rate"
+  end
 
   * duty and supply current over three cycles at the end
   let clkmid = v(CLK) - v(VDD)/2
@@ -129,7 +178,11 @@ foreach case 1 2 3 4
   meas tran fall1 when clkmid=0 fall=1 td=$&rise1
   meas tran rise4 when clkmid=0 rise=4 td=$&tlate
   let duty = (fall1 - rise1)/((rise4 - rise1)/3)*100
-  echo "duty = $&duty"
+  if $case > 4
+    echo "duty_c1 = $&duty"
+  else
+    echo "duty = $&duty"
+  end
   meas tran idd_avg avg i(Vidd) from=$&rise1 to=$&rise4
   let idd = idd_avg*1e6
   if $case = 1
@@ -156,6 +209,13 @@ foreach case 1 2 3 4
   let xin_drift_mv = (xin_avg - xin_avg_early)*1000
   let xout_drift_mv = (xout_avg - xout_avg_early)*1000
   print xin_drift_mv xout_drift_mv
+
+  * the loop's filter node at the end against its preset, and the swing XOUT keeps
+  meas tran filt_end avg v(xdut.xagc.filt) from=$&rise1 to=$&rise4
+  let filt_drift_mv = (filt_end - v(filtset)[0])*1000
+  meas tran xout_max max v(XOUT) from=$&rise1 to=$&rise4
+  meas tran xin_min min v(XIN) from=$&rise1 to=$&rise4
+  print filt_drift_mv xout_max xin_min
   let pin_drift_mv = abs(xin_drift_mv)
   if abs(xout_drift_mv) > pin_drift_mv
     let pin_drift_mv = abs(xout_drift_mv)
@@ -171,6 +231,15 @@ foreach case 1 2 3 4
   let dec_slew_rise_v_per_ns = 0.1/dec_rise_time*1e-9
   let dec_slew_fall_v_per_ns = 0.1/dec_fall_time*1e-9
   print tail_vds_min_mv dec_slew_rise_v_per_ns dec_slew_fall_v_per_ns
+
+  * cascode gate lines while the crystal swings
+  meas tran vcn_mean avg v(xdut.vcn) from=$&rise1 to=$&rise4
+  meas tran vcn_pp pp v(xdut.vcn) from=$&rise1 to=$&rise4
+  meas tran vcp_mean avg v(xdut.vcp) from=$&rise1 to=$&rise4
+  meas tran vcp_pp pp v(xdut.vcp) from=$&rise1 to=$&rise4
+  let vcn_pp_mv = vcn_pp*1000
+  let vcp_pp_mv = vcp_pp*1000
+  print vcn_mean vcn_pp_mv vcp_mean vcp_pp_mv
 end
 .endc
 .end

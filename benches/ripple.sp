@@ -6,25 +6,38 @@
 
 * bench defaults; signoff sets vdd per corner
 .param vdd=1.2
-.param xlm=4.1224m xcm=6f xvx=0.5 amplitude=1 delay=0
+.param xlm=4.1224m xcm=6f xvx=0.5 amplitude=1 xcrystal=1 xfilt=0.4
+
+* ripple phase
+* The window's edges meet the ripple at phases 3.125 ns apart at 32 MHz and 6.25 ns at 16 MHz,
+* so a quarter of that covers the rest. The sweep (benches/phase_sweep.sh) sets phase to 0 to 3.
+* Otherwise each crystal runs at its worst slot of the sweep at ss_cold, slot 3 for both.
+.param phase=-1 phase_f32=3 phase_f16=3
+.param slot='phase >= 0 ? phase : (xcrystal > 1.5 ? phase_f16 : phase_f32)'
+.param delay='slot*(xcrystal > 1.5 ? 1.5625n : 0.78125n)'
 
 * the corner's name, for its presets
 .include corner.inc
 
 * 100 mV pp inside 1.08 to 1.32 V: centred at tt, up only at 1.08 V, down only at 1.32 V
 .param riplow='min(max(vdd - 0.05, 1.08), 1.22) - vdd' riphigh='riplow + 0.1'
-.param start='6u + delay' steplow='amplitude*riplow' stephigh='amplitude*riphigh'
+.param start='2u + delay' steplow='amplitude*riplow' stephigh='amplitude*riphigh'
 
 * The clean run keeps this source at zero amplitude, so both runs share its breakpoints. The
-* ripple starts once the pin averages have mostly settled from the preset, at 6 us.
+* ripple starts at 2 us and edges are read from 3.1 to 3.5 us, after the gate filters have
+* settled from the ripple's 50 mV mean step at the ss and ff corners (0.1 to 0.9 us). The crystal
+* and the loop start at their regulated state, so the pins need no longer lead-in.
 Vsupply supply0 0 {vdd}
 Vripple supply supply0 pwl(0 0 {start} 0 {start+1n} {stephigh} {start+25n} {stephigh} {start+26n} {steplow}
 + {start+50n} {steplow} {start+51n} {stephigh}) r={start+1n}
 Rsupply supply VDD 0.5
 
-* a zero-amplitude tick whose breakpoints hold the step at 50 ps or less from the ripple on
-Vtick tick 0 pulse(0 0 5.95u 1p 1p 48p 100p)
+* a zero-amplitude tick whose breakpoints hold the step at 50 ps or less from 50 ns before the
+* window; ahead of it both runs step at 0.25 ns on the ripple's own breakpoints
+Vtick tick 0 pulse(0 0 3.05u 1p 1p 48p 100p)
 Rtick tick 0 1k
+Vslot slotsense 0 {slot}
+Rslot slotsense 0 1k
 Xref VDD VDD 0 IREF iref_source
 Ven endrv 0 {vdd}
 Ren endrv EN 1k
@@ -40,8 +53,11 @@ Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
 Cwclk CLK 0 20f
 Cbufload clkbuf 0 5f
 
+* the loop's filter node starts at its regulated value, as the crystal starts near its swing
+.ic v(xdut.xagc.filt)={xfilt}
+
 .option method=trap noinit
-.save v(vsense) v(tsense) v(CLK) v(VDD) v(xxtal.m2) v(xxtal.m3)
+.save v(vsense) v(tsense) v(slotsense) v(CLK) v(VDD) v(xxtal.m2) v(xxtal.m3) v(xdut.xagc.filt)
 
 .control
 set wr_singlescale
@@ -53,30 +69,37 @@ foreach crystal 1 2
     alterparam xlm = 4.1224m
     alterparam xcm = 6f
     alterparam xvx = 'preset_fraction*vs_h32_{$corner}'
+    alterparam xfilt = 'vf_h32_{$corner}'
   else
     set name = f16
     alterparam xlm = 12.368m
     alterparam xcm = 8f
     alterparam xvx = 'preset_fraction*vs_h16_{$corner}'
+    alterparam xfilt = 'vf_h16_{$corner}'
   end
-  foreach delay 0
-    alterparam delay = '$delay*3.125n'
-    foreach rippled 0 1
-      alterparam amplitude = $rippled
-      reset
-      tran 0.25n 6.6u 0 0.25n
-      if $rippled = 1
-        wrdata ripple_{$name}_d{$delay}_ripple.dat v(CLK) v(VDD)
-      else
-        wrdata ripple_{$name}_d{$delay}_clean.dat v(CLK) v(VDD)
-      end
-
-      let vcm = v(xxtal.m2) - v(xxtal.m3)
-      meas tran amp_a max vcm from=2u to=2.0625u
-      meas tran amp_b max vcm from=6.5375u to=6.6u
-      let rate = ln(amp_b/amp_a)/4.5375e-6/1000
-      echo "growth = $&rate"
+  alterparam xcrystal = $crystal
+  foreach rippled 0 1
+    alterparam amplitude = $rippled
+    reset
+    tran 0.25n 3.5u 0 0.25n
+    let slot = v(slotsense)[0]
+    set slot = $&slot
+    let delay_ns = slot*(0.78125 + ($crystal - 1)*0.78125)
+    echo "ripple_delay_ns_$name = $&delay_ns"
+    if $rippled = 1
+      wrdata ripple_{$name}_d{$slot}_ripple.dat v(CLK) v(VDD)
+    else
+      wrdata ripple_{$name}_d{$slot}_clean.dat v(CLK) v(VDD)
     end
+
+    let vcm = v(xxtal.m2) - v(xxtal.m3)
+    meas tran amp_a max vcm from=1u to=1.0625u
+    meas tran amp_b max vcm from=3.4375u to=3.5u
+    let rate = ln(amp_b/amp_a)/2.4375e-6/1000
+    echo "growth = $&rate"
+    meas tran filt_end avg v(xdut.xagc.filt) from=3.1u to=3.5u
+    let filt_drift_mv = (filt_end - v(xdut.xagc.filt)[0])*1000
+    print filt_drift_mv
   end
 end
 .endc

@@ -7,19 +7,32 @@ XENBP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XENBN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum logic
 
 * reference input, 10 uA
-XSW IREF EN REFT VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ low drop at 10 uA
-XSWP IREF ENB REFT VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ passes the pin near 0.75 V at ss_cold
-XREFDN REFT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ inside the switch, so the pin stays open
-XRC REFT REFT REF VSS sg13_lv_nmos w=64u l=1u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u $ four unit cascodes, wide for a low pin voltage
+* The pin feeds the self-cascode diode directly, so it sits one Vgs up and leaves the source
+* on VDD most of the rail. The cascode gate GC comes from its own diode branch below.
+XSW IREF EN REF VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ low drop at 10 uA
+XREFDN REF ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ inside the switch, so the pin stays open
 XRB RX REF VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ four unit bottoms, run in triode
 XRT REF REF RX VSS sg13_lv_nmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u $ four unit tops, 16x bottom W/L
+
+* cascode gate diode, half a unit through a PMOS mirror
+* Half a unit at the units' density puts GC where a whole one would. Its drains follow VDD, so
+* a whole unit would add to the ibias change, and a quarter charges GC too slowly at start-up.
+XGB GX0 GN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ half a unit bottom
+XGT GP GN GX0 VSS sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ half a unit top; no cascode, so GC needs nothing to start
+XGPD GP GP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long for output resistance
+XGPM GD GP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ copy of XGPD
+XGPUP GP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the mirror off
+XCGP VDD GP cap_cmim w=20e-6 l=20e-6 $ 0.6 pF to VDD
+XGDC GD GD GS VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ half a unit cascode, diode
+XGDT GS GS GQ VSS sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ half a unit top, as XRT
+XGDB GQ GS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ half a unit bottom, as XRB
 
 * mirror gate filters
 XRF REF GN VSS rhigh w=0.5e-6 l=92.6e-6 b=0 $ 0.3 Mohm with 2 pF, 0.3 MHz corner
 XCGN GN VSS cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF
 XGNDN GN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds mirror off
-XRFC REFT GC VSS rhigh w=0.5e-6 l=92.6e-6 b=0 $ as XRF
-XCGC GC VSS cap_cmim w=36.5e-6 l=36.5e-6 $ as XCGN
+XRFC GD GC VSS rhigh w=0.5e-6 l=92.6e-6 b=0 $ as XRF
+XCGC GC VSS cap_cmim w=20e-6 l=20e-6 $ 0.6 pF, charged by half a unit at start-up
 XGCDN GC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds mirror off
 
 * NMOS mirror outputs, 2.5 uA a unit
@@ -60,9 +73,9 @@ XP3 S3 DP VDD VDD sg13_lv_pmos w=5.714u l=1u ng=2 ad=1.086p as=1.943p pd=6.474u 
 XPC3 VBI VCP S3 VDD sg13_lv_pmos w=5.714u l=0.5u ng=2 ad=1.086p as=1.943p pd=6.474u ps=12.79u $ two units for 5 uA
 
 * VCN replica
-XNR DN DN VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ input density after the divider share
+XNR DN DN VSS VSS sg13_lv_nmos w=0.33u l=0.25u ng=1 ad=0.1122p as=0.1122p pd=1.34u ps=1.34u $ input device density after the divider share
 XRNA DN MN VSS rhigh w=0.5e-6 l=30.9e-6 b=0 $ 0.1 Mohm, keeps MN stiff against XP2 and XKNT mismatch
-XRNB MN VSS VSS rhigh w=0.5e-6 l=34e-6 b=0 $ 10 % above XRNA, centres MN at ss_cold
+XRNB MN VSS VSS rhigh w=0.5e-6 l=39e-6 b=0 $ a quarter above XRNA, centres both NMOS margins at ss_hot
 XNCR VCN VCN MN VSS sg13_lv_nmos w=2.857u l=0.5u ng=1 ad=0.9714p as=0.9714p pd=6.394u ps=6.394u $ leg cascode density
 XVCNDN VCN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds cascodes off
 XCVCN VCN VSS cap_cmim w=20e-6 l=20e-6 $ 0.6 pF to VSS

@@ -9,8 +9,8 @@ XRGBP RANGEB RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2
 XRGBN RANGEB RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum logic
 
 * PMOS mirror diode side, IBP = 10 uA
-XPD PD IBP VDD VDD sg13_lv_pmos w=11.43u l=1u ng=2 ad=2.172p as=3.886p pd=12.19u ps=24.22u $ 10/35 of a leg source
-XPCD IBP VCP PD VDD sg13_lv_pmos w=2.972u l=0.13u ng=1 ad=1.010p as=1.010p pd=6.624u ps=6.624u $ 10/35 of a leg cascode
+XPD PD IBP VDD VDD sg13_lv_pmos w=11.43u l=1u ng=2 ad=2.172p as=3.886p pd=12.19u ps=24.22u $ two units, a fifth of a leg source
+XPCD IBP VCP PD VDD sg13_lv_pmos w=2.972u l=0.13u ng=1 ad=1.010p as=1.010p pd=6.624u ps=6.624u $ a fifth of a leg cascode
 XIBPUP IBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pull-up, gate line only
 
 * leg gate filters
@@ -31,24 +31,24 @@ XRPG4 GL4 PG4 VSS rhigh w=0.5e-6 l=30.9e-6 b=0 $ as XRPG1
 XCPG4 VDD PG4 VDD VDD sg13_lv_pmos w=80u l=10u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u $ as XCPG1
 
 * leg 1, on whenever EN is high
-XN1 SN1 XIN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ weak inversion at 35 uA
-XNC1 XOUT VCN SN1 VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ same density as input
-XPC1 XOUT VCP SP1 VDD sg13_lv_pmos w=10.4u l=0.13u ng=2 ad=1.976p as=3.536p pd=11.16u ps=22.16u $ minimum L, a quarter of the drain capacitance to VDD
-XP1 SP1 PG1 VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 35 uA, long for matching
+XN1 SN1 XIN VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ moderate inversion, Vgs near 0.44 V at ss_hot
+XNC1 XOUT VCN SN1 VSS sg13_lv_nmos w=60u l=0.5u ng=8 ad=11.4p as=13.65p pd=63.04u ps=78.64u $ wide for a low vdss
+XPC1 XOUT VCP SP1 VDD sg13_lv_pmos w=14.86u l=0.13u ng=2 ad=2.823p as=5.052p pd=15.62u ps=31.08u $ minimum L for low drain capacitance to VDD
+XP1 SP1 PG1 VDD VDD sg13_lv_pmos w=57.14u l=1u ng=10 ad=10.857p as=12.571p pd=60.94u ps=72.97u $ ten diode units, 50 uA
 
 * legs 2 to 4, on with RANGE
-XN2 SN2 XIN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ weak inversion at 35 uA
-XNC2 XOUT CN2 SN2 VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ same density as input
-XPC2 XOUT VCP SP2 VDD sg13_lv_pmos w=10.4u l=0.13u ng=2 ad=1.976p as=3.536p pd=11.16u ps=22.16u $ minimum L, a quarter of the drain capacitance to VDD
-XP2 SP2 PG2 VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 35 uA, long for matching
-XN3 SN3 XIN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ weak inversion at 35 uA
-XNC3 XOUT CN3 SN3 VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ same density as input
-XPC3 XOUT VCP SP3 VDD sg13_lv_pmos w=10.4u l=0.13u ng=2 ad=1.976p as=3.536p pd=11.16u ps=22.16u $ minimum L, a quarter of the drain capacitance to VDD
-XP3 SP3 PG3 VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 35 uA, long for matching
-XN4 SN4 XIN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ weak inversion at 35 uA
-XNC4 XOUT CN4 SN4 VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ same density as input
-XPC4 XOUT VCP SP4 VDD sg13_lv_pmos w=10.4u l=0.13u ng=2 ad=1.976p as=3.536p pd=11.16u ps=22.16u $ minimum L, a quarter of the drain capacitance to VDD
-XP4 SP4 PG4 VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 35 uA, long for matching
+XN2 SN2 XIN VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ moderate inversion, Vgs near 0.44 V at ss_hot
+XNC2 XOUT CN2 SN2 VSS sg13_lv_nmos w=60u l=0.5u ng=8 ad=11.4p as=13.65p pd=63.04u ps=78.64u $ wide for a low vdss
+XPC2 XOUT VCP SP2 VDD sg13_lv_pmos w=14.86u l=0.13u ng=2 ad=2.823p as=5.052p pd=15.62u ps=31.08u $ minimum L for low drain capacitance to VDD
+XP2 SP2 PG2 VDD VDD sg13_lv_pmos w=57.14u l=1u ng=10 ad=10.857p as=12.571p pd=60.94u ps=72.97u $ ten diode units, 50 uA
+XN3 SN3 XIN VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ moderate inversion, Vgs near 0.44 V at ss_hot
+XNC3 XOUT CN3 SN3 VSS sg13_lv_nmos w=60u l=0.5u ng=8 ad=11.4p as=13.65p pd=63.04u ps=78.64u $ wide for a low vdss
+XPC3 XOUT VCP SP3 VDD sg13_lv_pmos w=14.86u l=0.13u ng=2 ad=2.823p as=5.052p pd=15.62u ps=31.08u $ minimum L for low drain capacitance to VDD
+XP3 SP3 PG3 VDD VDD sg13_lv_pmos w=57.14u l=1u ng=10 ad=10.857p as=12.571p pd=60.94u ps=72.97u $ ten diode units, 50 uA
+XN4 SN4 XIN VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ moderate inversion, Vgs near 0.44 V at ss_hot
+XNC4 XOUT CN4 SN4 VSS sg13_lv_nmos w=60u l=0.5u ng=8 ad=11.4p as=13.65p pd=63.04u ps=78.64u $ wide for a low vdss
+XPC4 XOUT VCP SP4 VDD sg13_lv_pmos w=14.86u l=0.13u ng=2 ad=2.823p as=5.052p pd=15.62u ps=31.08u $ minimum L for low drain capacitance to VDD
+XP4 SP4 PG4 VDD VDD sg13_lv_pmos w=57.14u l=1u ng=10 ad=10.857p as=12.571p pd=60.94u ps=72.97u $ ten diode units, 50 uA
 
 * leg switches
 XTN2 CN2 RANGE VCN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ gate line only, no DC
@@ -78,17 +78,5 @@ XXODN XOUT ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.
 XCIBP VDD IBP cap_cmim w=20u l=20u $ 0.6 pF to VDD
 XCVCP VDD VCP VDD VDD sg13_lv_pmos w=40u l=10u ng=4 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 4.6 pF to VDD, inverted down to VCP = VDD - 0.5 V
 XCVCN VCN VSS cap_cmim w=20u l=20u $ 0.6 pF to VSS
-
-* wire load estimates, dropped once drawn
-CwXIN XIN VSS 50f
-CwXOUT XOUT VSS 80f
-CwIBP IBP VSS 20f
-CwPG1 PG1 VSS 2f
-CwPG2 PG2 VSS 2f
-CwPG3 PG3 VSS 2f
-CwPG4 PG4 VSS 2f
-CwGL2 GL2 VSS 10f
-CwGL3 GL3 VSS 10f
-CwGL4 GL4 VSS 10f
 
 .ends punkel_gm

@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any circuit work by reading and hand calculation, with no
 simulation. Each finding below names the case that breaks the design, how serious it is, what
 the design does about it and where that is shown. A second reading of the plan added C1 and C2.
+A reading of the first circuit and of the change that brought the amplitude regulation forward
+added D1 to D11 and P1 to P7.
 
 .. list-table::
    :header-rows: 1
@@ -60,12 +62,13 @@ the design does about it and where that is shown. A second reading of the plan a
        to 115 to 127 ohm in H at ss_hot, and which DC state ngspice finds decides the figure.
      - serious
      - AC coupling scales the pair's loading by (Cc/(Cc + Cin))^2, and -R is budgeted with it.
-       The slicer's latch has one DC state with its gates at the common mode, so the
-       operating point is the balanced, worst one whatever ngspice starts from.
-     - negr at every corner in both ranges, from a balanced and from a latched ``.nodeset``;
-       it prints both -R values, the latch split each operating point found
-       (``balanced_split_v``, ``latched_split_v``) and their difference
-       (``balanced_latched_pct``).
+       The latch is bistable (its cross-coupled devices are twice the diodes), and the
+       operating point settles in the balanced state from any ``.nodeset``, so the latched
+       case also pulls 50 nA out of one pair gate.
+     - negr at every corner in both ranges, balanced and latched; it prints both -R values,
+       the latch split each operating point found (``balanced_split_v`` about 0 V,
+       ``latched_split_v`` 0.48 to 0.63 V at tt) and their difference
+       (``balanced_latched_pct``, 0.05 % at tt).
    * - R6
      - Duty only at each range's top frequency misses the hard clipping at 4 and 16 MHz,
        where the margin is 17 to 19 times the ESR.

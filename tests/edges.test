@@ -90,6 +90,19 @@ test edges-window {edges outside the window are not compared} -body {
     format %.1f [expr {$shift*1e12}]
 } -result 0.0
 
+test edges-repeated-time {a time point written several times is read once} -body {
+    set wave [square {10e-9} 1.2 20e-9]
+    set repeated [concat [lrange $wave 0 1000] [lrange $wave 1000 1000] [lrange $wave 1000 1000] [lrange $wave 1001 end]]
+    set edge [lindex [edges::crossings $repeated 0 20e-9] 0]
+    list [llength [edges::crossings $repeated 0 20e-9]] [format %.3f [expr {[lindex $edge 0]*1e9}]]
+} -result {1 10.000}
+
+test edges-time-back {a time that goes back fails} -body {
+    set wave [square {10e-9} 1.2 20e-9]
+    set swapped [concat [lrange $wave 0 499] [list [lindex $wave 501] [lindex $wave 500]] [lrange $wave 502 end]]
+    edges::crossings $swapped 0 20e-9
+} -returnCodes error -match glob -result {edges: time goes back at *}
+
 test edges-missing-file {a missing waveform fails} -body {
     edges::read_wave [file join $cases no_such_file.dat]
 } -returnCodes error -match glob -result {edges: no waveform file *}
@@ -102,9 +115,56 @@ test edges-wrong-columns {a file without v(clk) and v(vdd) fails} -body {
     edges::read_wave [file join $cases wrong_columns.dat]
 } -returnCodes error -match glob -result {*not time, v(clk), v(vdd)*}
 
-test edges-count {a missing edge fails instead of pairing the wrong edges} -body {
+test edges-count {missing edges at the end fail instead of pairing the wrong edges} -body {
     edges::largest_shift [square $base 1.2 95e-9] [square [lrange $base 0 3] 1.2 95e-9] 0 95e-9
-} -returnCodes error -match glob -result {*6 edges against 4*}
+} -returnCodes error -match glob -result {*rise edge at 72.500 ns has no edge within half a period*}
+
+test edges-missing-middle {a pulse missing in the middle fails} -body {
+    set gap {10e-9 25e-9 72.5e-9 87.5e-9}
+    edges::largest_shift [square $base 1.2 95e-9] [square $gap 1.2 95e-9] 0 95e-9
+} -returnCodes error -match glob -result {*rise edge at 41.250 ns has no edge within half a period*}
+
+test edges-missing-middle-swapped {a pulse missing from the reference fails as well} -body {
+    set gap {10e-9 25e-9 72.5e-9 87.5e-9}
+    edges::largest_shift [square $gap 1.2 95e-9] [square $base 1.2 95e-9] 0 95e-9
+} -returnCodes error -match glob -result {*rise edge at 41.250 ns in the other run has no partner}
+
+test edges-wrong-direction {an inverted clock fails on its first compared edge} -body {
+    # an edge at 2 ns, left out by the margin, flips every later edge
+    set inverted [linsert $base 0 2e-9]
+    edges::largest_shift [square $base 1.2 95e-9] [square $inverted 1.2 95e-9] 0 95e-9
+} -returnCodes error -match glob -result {*rise edge at 10.000 ns meets a fall edge at 10.000 ns}
+
+test edges-extra-pulse {a glitch between two edges fails} -body {
+    set glitch {10e-9 25e-9 32e-9 34e-9 41.25e-9 56.25e-9 72.5e-9 87.5e-9}
+    edges::largest_shift [square $base 1.2 95e-9] [square $glitch 1.2 95e-9] 0 95e-9
+} -returnCodes error -match glob -result {*rise edge at 32.000 ns in the other run has no partner}
+
+# Window from 41.24 to 87.51 ns: the reference has both end edges just inside, the other run
+# just outside, so edge counts differ. The 12 ps move of the 56.25 ns edge is the answer.
+set inside {10e-9 25e-9 41.25e-9 56.25e-9 72.5e-9 87.5e-9}
+set outside {10e-9 25e-9 41.23e-9 56.262e-9 72.5e-9 87.52e-9}
+
+test edges-boundary-inside-first {edges on both window ends, reference inside} -body {
+    set shift [edges::largest_shift [square $inside 1.2 95e-9] [square $outside 1.2 95e-9] 41.24e-9 87.51e-9]
+    format %.1f [expr {$shift*1e12}]
+} -result 12.0
+
+test edges-boundary-outside-first {edges on both window ends, reference outside} -body {
+    set shift [edges::largest_shift [square $outside 1.2 95e-9] [square $inside 1.2 95e-9] 41.24e-9 87.51e-9]
+    format %.1f [expr {$shift*1e12}]
+} -result 12.0
+
+test edges-boundary-paired {a reference edge inside the window pairs with its partner past the end} -body {
+    # the last edge moves 4.5 ns, from inside the margin at 91.6 ns to past the window
+    set late {10e-9 25e-9 41.25e-9 56.25e-9 72.5e-9 92e-9}
+    set shift [edges::largest_shift [square $base 1.2 95e-9] [square $late 1.2 95e-9] 0 91.6e-9]
+    format %.1f [expr {$shift*1e12}]
+} -result 4500.0
+
+test edges-short-run {a run too short to tell the period fails} -body {
+    edges::largest_shift [square {10e-9} 1.2 20e-9] [square {10e-9} 1.2 20e-9] 0 20e-9
+} -returnCodes error -match glob -result {*no clock edge*}
 
 test edges-none {a window with no edge fails} -body {
     edges::largest_shift [square $base 1.2 95e-9] [square $base 1.2 95e-9] 0 5e-9

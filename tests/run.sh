@@ -24,6 +24,10 @@ for suite in tests/*.test; do
     failed=$((failed + suite_failed))
 done
 
+# the drawn core, which both configurations read
+make layout
+count $? "make layout"
+
 # sign-off, every configuration that is not a limits file
 for config in signoff/*.toml; do
     case "$config" in *.limits.toml) continue ;; esac

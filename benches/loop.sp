@@ -1,0 +1,116 @@
+* punkel loop: the amplitude regulation converging from both sides of the regulated swing
+.include ../cells/punkel.spice
+.include iref.inc
+.include xtal.inc
+.include preset.inc
+
+* bench defaults; signoff sets vdd per corner. cases: 1 runs the 32 MHz crystal, 2 the 8 MHz
+* one, 3 both
+.param vdd=1.2
+.param cases=3
+.param xrange=1 xlm=4.1224m xcm=6f xrm=40 xvx=0.5 xfilt=0.5
+Vcases caseflag 0 {cases}
+Rcases caseflag 0 1k
+Vfiltset filtset 0 {xfilt}
+Rfiltset filtset 0 1k
+
+* the corner's name, for its presets
+.include corner.inc
+
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 0.5
+Xref VDD VDD 0 IREF iref_source
+Ven endrv 0 {vdd}
+Ren endrv EN 1k
+Vrange rangedrv 0 {xrange*vdd}
+Rrange rangedrv RANGE 1k
+
+Xdut VDD 0 XIN XOUT IREF EN RANGE CLK punkel
+
+Xxtal XIN XOUT crystal lm={xlm} cm={xcm} rm={xrm} c0=3p vx={xvx}
+Cpadin XIN 0 1p
+Cpadout XOUT 0 1p
+Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
+Cwclk CLK 0 20f
+Cbufload clkbuf 0 5f
+
+* the loop's filter node starts at its regulated value, as the crystal starts near its swing
+.ic v(xdut.xagc.filt)={xfilt}
+
+.option method=trap noinit trtol=1
+.save v(vsense) v(tsense) v(caseflag) v(filtset) v(xxtal.m2) v(xxtal.m3) v(xdut.xagc.filt)
+
+.control
+op
+set selected = $&v(caseflag)
+
+* the 32 MHz crystal in range H, the 8 MHz one in range L; growth windows start at ta and tb
+foreach case 1 2
+  set run = 0
+  if $case = 1
+    if $selected = 1
+      set run = 1
+    end
+    if $selected = 3
+      set run = 1
+    end
+    set xname = h32
+    set fx = 32e6
+    alterparam xlm = 4.1224m
+    alterparam xcm = 6f
+    alterparam xrm = 40
+    alterparam xrange = 1
+    set ta = 2e-6
+    set tb = 5e-6
+  else
+    if $selected = 2
+      set run = 1
+    end
+    if $selected = 3
+      set run = 1
+    end
+    set xname = l8
+    set fx = 8e6
+    alterparam xlm = 32.98m
+    alterparam xcm = 12f
+    alterparam xrm = 150
+    alterparam xrange = 0
+    set ta = 2e-6
+    set tb = 8e-6
+  end
+  if $run = 1
+    alterparam xfilt = 'vf_{$xname}_{$corner}'
+    foreach fraction 0.8 1.2
+      alterparam xvx = '$fraction*vs_{$xname}_{$corner}'
+      reset
+      let tstep = 1/$fx/128
+      let tend = $tb + 2/$fx
+      tran $&tstep $&tend 0 $&tstep
+      let period = 1/$fx
+      let vcm = v(xxtal.m2) - v(xxtal.m3)
+      let wa = $ta + 2*period
+      let wb = $tb + 2*period
+      meas tran amp_a max vcm from=$ta to=$&wa
+      meas tran amp_b max vcm from=$tb to=$&wb
+      meas tran filt_a avg v(xdut.xagc.filt) from=$ta to=$&wa
+      meas tran filt_b avg v(xdut.xagc.filt) from=$tb to=$&wb
+      let rate = ln(amp_b/amp_a)/($tb - $ta)/1000
+      let filt_start_mv = (v(xdut.xagc.filt)[0] - v(filtset)[0])*1000
+      print filt_start_mv filt_a filt_b
+      if $fraction = 0.8
+        set rise = $&rate
+        echo "rise_80 = $&rate"
+      else
+        let fall = -rate
+        echo "fall_120 = $&fall"
+        set fall = $&rate
+      end
+    end
+
+    * regulated swing against the recorded one, where growth crosses zero between the presets
+    let swing_pct = (0.8 + 0.4*$rise/($rise - $fall))*100
+    echo "swing_pct = $&swing_pct"
+  end
+end
+.endc
+.end

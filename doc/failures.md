@@ -115,3 +115,47 @@ figures. The lookup now keeps a numeric flag. In the pull bench an `alterparam` 
 space after a comma was cut at the space and stopped the deck. The lookup now lives once, in
 `benches/corner.inc`, and stops with an error naming the supply and temperature when they are
 no corner of the specification.
+
+## The input devices left saturation at ss_hot
+
+With 40/0.5 µm input devices at 35 µA a leg, XOUT rested at 0.287 V at ss_hot, and the input
+device had 0.129 V across it against a vdss of 0.150 V. A narrower device raises Vgs but its
+vdss rises too, so at 35 µA no width left both NMOS devices 30 mV of margin and the −R row its
+margin. The legs now run 50 µA each (ten mirror units instead of seven) through 6/0.25 µm input
+devices, whose short channel gives a high Vgs (0.47 V at ss_hot) at a gm/Id near 11, and the
+NMOS cascodes are 60/0.5 µm for a low vdss. The VCN replica followed the input device's new
+density (0.33/0.25 µm) and the divider under it moved to put the input device's drain at about
+half its Vgs. At rest every core device now keeps at least 46 mV over vdss at ss_hot and 130 mV
+at ss_cold (negr at both corners with `devices=1` on the schematic).
+
+## Sensing XIN made the regulation overshoot
+
+The first regulation loop sensed the swing on XIN, as planned. At a fixed crystal current the
+swing on XIN grows by about 10 % as the legs' current falls, because less transconductance
+loads the crystal, and that is more than the loop's proportional band. On the 16 MHz crystal the
+loop overshot its set point by 13 % at tt and 17 % at ss_cold and then held the legs near zero
+current while the excess decayed at ESR/2Lm. The detector now senses XOUT, whose swing falls
+with the legs' current, so the same effect adds to the loop gain. XOUT is also the pin whose
+peak the set point protects.
+
+## The bias sink lost its headroom under the steering pair
+
+The loop steers the bias block's 10 µA sink (IBS) between IBP and VDD with an NMOS pair whose
+common source is the sink's drain. The sink's cascode gate sits at 0.71 V at ss_cold, so IBS
+must stay above about 0.48 V, not the 0.25 V first assumed. With a 10/0.5 µm steering pair the
+cascode went into triode at full current and the ibias figure rose. The pair is now 40/0.5 µm
+a side and the VBN copy is self-cascoded, which brought ss_cold back to 0.77 and 0.84 %.
+
+## A coarser step stopped the regulated oscillator
+
+With the swing regulated and no pin clipping any more, we tried a 64th of the period as the
+transient step to save CPU time. ngspice stopped with "timestep too small" on the VDD node at tt
+on the 16 MHz and 20 MHz crystals, within the first 3 µs. Every crystal bench stays at a 128th
+of the period.
+
+## The layout generator's vias shorted the straps
+
+The first extraction of the drawn core shorted VDD, XIN, XOUT, VCN and VCP together. The kit's
+MOS generator draws Metal2 and Via1 on every source and drain strip by default, so Metal2 straps
+laid across a device touched strips of other nets. The script now draws every device with
+`viasrc 0 viadrn 0 viagate 0` and places every via itself, and LVS matched on the next run.

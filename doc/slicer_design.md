@@ -142,10 +142,17 @@ Admittance seen into XIN at 32 MHz, pair balanced and latched:
 | ff_cold | 0.65 uS, 23.6 fF | 0.58 uS, 26.2 fF | 0.73 uS, 23.7 fF | 0.58 uS, 25.3 fF |
 | ff_hot | 0.89 uS, 23.7 fF | 0.81 uS, 26.2 fF | 1.00 uS, 23.8 fF | 0.81 uS, 25.6 fF |
 
-XOUT sees the same figures by symmetry. The balanced point comes out of the operating point by
-itself, since both gates sit at CM (DA equal to DB was checked). For the latched point a probe
-copy of the cell took 50 nA into one gate, which offsets it by about 75 mV through its bias
-resistor. Against the transconductor's 1.8 mS, under 1 uS is negligible.
+XOUT sees the same figures by symmetry. Note that the latch is bistable. With the cross-coupled
+PMOS at twice the diode's width, DA and DB have two stable states (one side high, the other low)
+and a third, unstable, DC solution with DA equal to DB. The operating point lands on that
+balanced solution only because the netlist is symmetric and both gates sit at CM, and a real
+part at rest sits in one of the latched states. The balanced column is therefore the worst case
+of the pin loading and not a state the slicer holds. For the latched point a probe copy of the
+cell took 50 nA into one gate, which offsets it by about 75 mV through its bias resistor.
+Against the transconductor's 1.8 mS, under 1 uS is negligible. For the same reason the slicer's
+idle current in the ibias testbench comes from a transient that starts the latch from a known
+state (DA high, set by `.ic`). In the ibias run on the schematic at tt it reads 15.1 uA in
+range H and 4.0 uA in range L, with DA 0.45 V and 0.35 V above DB.
 
 The bias resistor alone accounts for about 0.57 uS at tt (1.5 Mohm seen through the coupling
 divider squared), so the pair's Miller term is only a small remainder. The capacitance is the
