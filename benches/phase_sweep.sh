@@ -15,8 +15,8 @@ out=${OUT:-build/ripple_phase}/$corner
 mkdir -p "$(dirname "$out")"
 
 # edge window of benches/ripple.sp
-from=3.1e-6
-to=3.5e-6
+from=2.1e-6
+to=2.5e-6
 
 # slots 0 to 3 put the ripple a quarter of the phase spacing later each time
 signoff sim signoff/punkel.toml ripple --corner "$corner" --samples 0 --at phase=0,1,2,3 \

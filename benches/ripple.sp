@@ -21,10 +21,10 @@
 
 * 100 mV pp inside 1.08 to 1.32 V: centred at tt, up only at 1.08 V, down only at 1.32 V
 .param riplow='min(max(vdd - 0.05, 1.08), 1.22) - vdd' riphigh='riplow + 0.1'
-.param start='2u + delay' steplow='amplitude*riplow' stephigh='amplitude*riphigh'
+.param start='1u + delay' steplow='amplitude*riplow' stephigh='amplitude*riphigh'
 
 * The clean run keeps this source at zero amplitude, so both runs share its breakpoints. The
-* ripple starts at 2 us and edges are read from 3.1 to 3.5 us, after the gate filters have
+* ripple starts at 1 us and edges are read from 2.1 to 2.5 us, after the gate filters have
 * settled from the ripple's 50 mV mean step at the ss and ff corners (0.1 to 0.9 us). The crystal
 * and the loop start at their regulated state, so the pins need no longer lead-in.
 Vsupply supply0 0 {vdd}
@@ -32,10 +32,6 @@ Vripple supply supply0 pwl(0 0 {start} 0 {start+1n} {stephigh} {start+25n} {step
 + {start+50n} {steplow} {start+51n} {stephigh}) r={start+1n}
 Rsupply supply VDD 0.5
 
-* a zero-amplitude tick whose breakpoints hold the step at 50 ps or less from 50 ns before the
-* window; ahead of it both runs step at 0.25 ns on the ripple's own breakpoints
-Vtick tick 0 pulse(0 0 3.05u 1p 1p 48p 100p)
-Rtick tick 0 1k
 Vslot slotsense 0 {slot}
 Rslot slotsense 0 1k
 Xref VDD VDD 0 IREF iref_source
@@ -81,7 +77,9 @@ foreach crystal 1 2
   foreach rippled 0 1
     alterparam amplitude = $rippled
     reset
-    tran 0.25n 3.5u 0 0.25n
+    * One fixed 50 ps maximum step over the whole run. A zero-amplitude tick that held the step
+    * only near the window cost more, because every 1 ps edge of it cut the step to a few ps.
+    tran 50p 2.5u 0 50p
     let slot = v(slotsense)[0]
     set slot = $&slot
     let delay_ns = slot*(0.78125 + ($crystal - 1)*0.78125)
@@ -93,11 +91,11 @@ foreach crystal 1 2
     end
 
     let vcm = v(xxtal.m2) - v(xxtal.m3)
-    meas tran amp_a max vcm from=1u to=1.0625u
-    meas tran amp_b max vcm from=3.4375u to=3.5u
-    let rate = ln(amp_b/amp_a)/2.4375e-6/1000
+    meas tran amp_a max vcm from=0.5u to=0.5625u
+    meas tran amp_b max vcm from=2.4375u to=2.5u
+    let rate = ln(amp_b/amp_a)/1.9375e-6/1000
     echo "growth = $&rate"
-    meas tran filt_end avg v(xdut.xagc.filt) from=3.1u to=3.5u
+    meas tran filt_end avg v(xdut.xagc.filt) from=2.1u to=2.5u
     let filt_drift_mv = (filt_end - v(xdut.xagc.filt)[0])*1000
     print filt_drift_mv
   end

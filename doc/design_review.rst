@@ -141,3 +141,143 @@ added D1 to D11 and P1 to P7.
        VDD into XOUT through the legs' PMOS gate line. Each leg's source gate now has its own
        RC filter to VDD behind its range switch, and the PMOS cascodes are at minimum length.
      - own row ripple_pulling (edge swing at 20 ppm, at most 100 ps) at every corner.
+   * - D1
+     - ripple_pulling was an ``.ac`` at rest. At the unregulated swing XOUT clipped at both
+       rails and the port carried −29.7 dB of the ripple's 20 MHz fundamental at ss_cold
+       (−37.2 dB at tt), about 670 ps of pulling on a 20 MHz crystal.
+     - serious
+     - punkel_agc keeps the PMOS pair saturated. The pull bench now runs the 16 MHz crystal at
+       90 % of its regulated swing, clean and rippled, and ``benches/phasor.tcl`` takes the
+       20 MHz component of the port voltage over whole periods of both tones. The ``.ac``
+       figure at rest is printed beside it.
+     - own row ripple_pulling (transient) with ``edge_20ppm_rest_ps`` beside it;
+       ``tests/phasor.test``. @@D1@@
+   * - D2
+     - The ripple row was read at one ripple phase, 50 ns after the ripple's 50 mV mean step,
+       while the gate filters still settled.
+     - serious
+     - The ripple starts 1.1 µs before the edge window (3.1 to 3.5 µs). ``make ripple-phase
+       CORNER=...`` runs four ripple delays a crystal at a quarter of the edge spacing outside
+       CI; CI runs the worst slot found at ss_cold (slot 3 for both crystals).
+     - The sweep at ss_cold, made before the regulation and on a 5 µs lead-in, gave 54.6 to
+       63.0 ps (32 MHz) and 278 to 313 ps (16 MHz, XOUT clipping); it is to be repeated on the
+       regulated core. @@D2@@
+   * - D3
+     - At ss_hot XOUT rested at 0.287 V and the input device had 0.129 V against a vdss of
+       0.150 V.
+     - serious
+     - Legs at 50 µA, input devices 6/0.25 µm (Vgs 0.47 V at ss_hot), NMOS cascodes 60/0.5 µm,
+       VCN replica at the new density. Over the cycle only the PMOS pair must stay saturated
+       (P1).
+     - negr prints each core device's vds from node voltages, and with ``devices=1`` on the
+       schematic its vds − vdss; ``benches/headroom.sp`` gives the margins over a cycle. Table
+       in ``doc/core_design.md``: at rest at least 46 mV (ss_hot) and 130 mV (ss_cold).
+   * - D4
+     - The IREF pin sat two Vgs up (0.74 V at ss_cold), leaving the bench source 0.34 V and
+       4.3 MΩ.
+     - serious
+     - The pin feeds the reference self-cascode directly; the mirror's cascode gate GC comes
+       from its own half-unit diode branch through a PMOS mirror.
+     - ibias prints ``iref_pin_v`` and ``iref_rout_mohm``: 0.22 to 0.41 V and 51 to 89 MΩ over
+       the corners (schematic, before the regulation loop).
+   * - D5
+     - The noise source sat between FB and XIN, so the gates saw about 0.19 of it and the
+       figure read about five times high.
+     - serious
+     - The output noise is referred to XIN through the gain from XIN to XOUT, and the printed
+       note names XIN.
+     - stretch row noise at every corner: 2.3 to 3.4 nV/√Hz before the regulation loop.
+       @@D5@@
+   * - D6
+     - Duty was judged at C0 = 3 pF only, where −R is lowest.
+     - serious
+     - The regulation, and the osc bench's small_c0 case: the 16 and 4 MHz crystals with
+       C0 = 1 pF.
+     - own row duty_small_c0 at every corner. @@D6@@
+   * - D7
+     - No bench lowered EN while the crystal rang.
+     - minor
+     - A restart case in the start bench: EN low from 1 to 4 µs on the ringing 32 MHz crystal.
+     - start prints ``restart_clk_max_pct`` (CLK while EN is low), ``restart_growth`` and
+       ``restart_overshoot_pct``. @@D7@@
+   * - D8
+     - ``edges.tcl`` failed on an edge-count mismatch whenever an edge crossed a window end.
+     - minor
+     - Each clean edge pairs with the nearest edge of the same direction within half a period,
+       and an eighth of a period is dropped at each end of the window. Repeated time points,
+       which ngspice writes where breakpoints coincide, are skipped.
+     - ``tests/edges.test`` with an edge on each end in both orders, a missing pulse, an
+       inverted clock and a glitch.
+   * - D9
+     - The slicer's latch is bistable, so "one DC state" was wrong, and the idle current came
+       from the balanced state.
+     - minor
+     - Notes corrected; ibias starts the latch set, and negr's latched case pulls 50 nA out of
+       one pair gate so that the operating point really is latched.
+     - negr prints ``latched_split_v`` (0.48 to 0.63 V at tt) beside the balanced figure.
+   * - D10
+     - The bias block's units give about 2.0 µA, and VCN is recharged by about 2 µA while
+       0.6 pF of cascode gates couple it to swinging nodes.
+     - minor
+     - The unit currents are as built; the regulated swing leaves the cascode gates a smaller
+       swing to couple.
+     - osc prints ``vcn_mean``, ``vcn_pp_mv``, ``vcp_mean`` and ``vcp_pp_mv`` at every
+       corner. @@D10@@
+   * - D11
+     - The 1 pF pad is an estimate with no ESD diodes, and the drive level is on no line.
+     - minor
+     - ``benches/padneg.sp`` puts the kit's analog pad cell (sg13g2_IOPadAnalog) on both pins
+       in the negr setup, run once at tt outside CI. The drive level goes into the datasheet.
+     - rneg_h 258.3 Ω and rneg_l 1032.5 Ω with the pad cell against 238.5 and 953.7 Ω with
+       1 pF (schematic, tt). With the macro behind the pad's protection resistor, H loses its
+       −R (−99 Ω), which the datasheet must state.
+   * - P1
+     - No set point keeps every core device saturated over the cycle at ss_cold and also gives
+       the slicer 0.25 V a pin.
+     - serious
+     - Only the legs' PMOS source and cascode must stay saturated over the cycle; the NMOS
+       pair may enter triode at XOUT's trough.
+     - ``benches/headroom.sp`` at ss_cold and ss_hot on the 16 MHz crystal at its regulated
+       swing, table in ``doc/core_design.md``.
+   * - P2
+     - At a third of the current the replica dividers starve and VCN collapses.
+     - serious
+     - punkel_agc steers the bias block's IBP sink only; replicas and slicer bias stay on the
+       unregulated mirror.
+     - osc prints VCN, VCP and the slicer tail at the regulated swing at every corner. @@P2@@
+   * - P3
+     - A slow attack lets an overdriven crystal overshoot the set point by 65 to 80 %.
+     - serious
+     - The detector is a peak follower (attack within a cycle or two) with a 2 µs release.
+     - A transistor start from half the set point at tt (32 MHz, 90 µs, outside CI): XOUT
+       reaches 98 % of its set point at about 40 µs and approaches it from below with no
+       overshoot. The millisecond record is the model's.
+   * - P4
+     - A plain weak-inversion rectifier settles at a swing proportional to absolute
+       temperature.
+     - serious
+     - Matched source-follower peak detectors, one on XOUT and one at VB plus Vref, with Vref
+       made by a copy of IREF through rppd; a PMOS pair amplifies their difference onto the
+       steering pair.
+     - ``doc/settled_amplitude.md``: regulated swing 0.451 to 0.694 V differential over the
+       corners and the four bench crystals, ±21 % about its middle, set mostly by rppd's
+       spread (bcs at ff, wcs at ss).
+   * - P5
+     - Every transient bench started the loop at full current.
+     - serious
+     - The filter node FILT is preset with ``.ic`` at its recorded regulated value in osc,
+       ripple, pull and loop; each prints FILT's drift.
+     - osc prints ``filt_t0_err_mv`` and ``filt_drift_mv``; own rows loop_from_below and
+       loop_from_above show growth of opposite signs from 80 % and 120 % of the regulated
+       swing at every corner. @@P5@@
+   * - P6
+     - The top crystal of each range settles barely above the set point, so the loop keeps
+       most of the current there.
+     - minor
+     - Targets 200 µA (H) and 80 µA (L).
+     - idd_h and idd_l at the regulated swing. @@P6@@
+   * - P7
+     - The model had no state for the pin averages and no stated initial swing.
+     - minor
+     - Both are in the model's plan.
+     - The model is not built yet; it stands in ``signoff/pending``.

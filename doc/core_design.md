@@ -2,7 +2,9 @@
 
 ## Transconductor
 
-`punkel_gm` is four identical legs in parallel on XOUT. Each leg is an NMOS input device (gate XIN) under an NMOS cascode (gate VCN), loaded by a PMOS cascode (gate VCP) on a PMOS current source. The source devices mirror a diode side that takes IBP (10 µA, sunk by the bias block) through its own PMOS cascode, with the source gate tied to the cascode's drain. This is a low-voltage cascode mirror, so the diode side and every leg see the same source-device drain voltage and the 35 µA per leg is set by the 3.5:1 width ratio alone. The feedback resistor holds XIN = XOUT at DC, so XOUT rests at the input device's Vgs.
+`punkel_gm` is four identical legs in parallel on XOUT. Each leg is an NMOS input device (gate XIN) under an NMOS cascode (gate VCN), loaded by a PMOS cascode (gate VCP) on a PMOS current source. The source devices mirror a diode side that takes IBP (up to 10 µA, from the bias block's sink through `punkel_agc`) through its own PMOS cascode, with the source gate tied to the cascode's drain. This is a low-voltage cascode mirror, so the diode side and every leg see the same source-device drain voltage and the 50 µA per leg at full current is set by the 5:1 width ratio alone (two unit fingers on the diode side, ten a leg). The feedback resistor holds XIN = XOUT at DC, so XOUT rests at the input device's Vgs. While the crystal swings, the regulation loop lowers IBP and with it every leg's current (`doc/agc_design.md`).
+
+The input devices are short (6/0.25 µm) so that they run in moderate inversion with a high Vgs. At 35 µA the first cut's 40/0.5 µm devices rested XOUT at 0.287 V at ss_hot, which could not hold two stacked NMOS devices saturated. A short device has a higher threshold (the halo implants) and gives 0.47 V at ss_hot at a gm/Id near 11, and the legs run 50 µA to keep the −R rows' margin. The NMOS cascodes are wide (60/0.5 µm) for a low vdss.
 
 Leg 1 always runs while EN is high. Legs 2 to 4 take their cascode gate from VCN and their source gate from IBP through transmission gates on RANGE. When a leg is off, a small NMOS holds its cascode gate at VSS and a small PMOS holds its source gate at VDD, so it carries no current in either direction. With EN low, IBP is pulled to VDD, the bias block drives VCN to VSS and VCP to VDD, and two small long NMOS pull XIN and XOUT to VSS.
 
@@ -37,19 +39,19 @@ The NMOS mirror (2.5 µA a unit) feeds IBP (four units), the DP sink (one unit, 
 
 XOUT rests at Vgs of the input device, and that voltage has to hold both the input device and its cascode in saturation. The model's Vdsat of both is a few UT, so it rises with temperature, while Vgs falls. We therefore split the available voltage in a fixed ratio instead of adding a Vdsat-like margin: the input device's drain is placed at half its own Vgs.
 
-For VCN, a replica input device XNR runs at the leg's current density and gives DN = Vgs of the input. An rhigh divider (0.1 and 0.11 MΩ) puts MN at 0.52 DN. A cascode replica XNCR, at the leg cascode's density, is diode-connected with its source on MN, so its gate VCN is exactly the voltage that puts a leg cascode's source on MN. The current XP2 pushes through XNCR is taken back out of MN by the XKNT sink, so the divider only carries the mismatch between the two. Because the ratio is a resistor ratio and both Vgs come from replicas of the leg devices, VCN follows process and temperature without any fitted constant.
+For VCN, a replica input device XNR (0.33/0.25 µm) runs at about the leg's current density and gives DN = Vgs of the input. An rhigh divider (0.1 and 0.126 MΩ) puts MN near half of DN. A cascode replica XNCR, at the leg cascode's density, is diode-connected with its source on MN, so its gate VCN is exactly the voltage that puts a leg cascode's source on MN. The current XP2 pushes through XNCR is taken back out of MN by the XKNT sink, so the divider only carries the mismatch between the two. Because the ratio is a resistor ratio and both Vgs come from replicas of the leg devices, VCN follows process and temperature without any fitted constant.
 
 VCP is the mirror image from VDD. XPR is a replica of the PMOS source device at the leg's density, and its gate line DP is also the gate of the bias block's own PMOS sources. The divider XRPA and XRPB puts MP at half its Vsg below VDD. XPCR, a PMOS cascode replica with its source on MP, gives VCP, and XP4 supplies the replica's current into MP so that the divider stays unloaded.
 
-The table shows the tracking at rest (SN1 is the source of leg 1's NMOS cascode).
+The table shows the tracking at rest, range H, from negr's operating point on the schematic (SN1 is the source of leg 1's NMOS cascode).
 
 | corner | XOUT (V) | DN (V) | MN (V) | SN1 (V) | VCN (V) | VCP (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.293 | 0.291 | 0.136 | 0.130 | 0.437 | 0.460 |
-| ss_cold | 0.382 | 0.388 | 0.190 | 0.187 | 0.591 | 0.228 |
-| ss_hot | 0.287 | 0.287 | 0.137 | 0.129 | 0.431 | 0.329 |
-| ff_cold | 0.290 | 0.284 | 0.131 | 0.126 | 0.428 | 0.615 |
-| ff_hot | 0.202 | 0.185 | 0.091 | 0.080 | 0.281 | 0.725 |
+| tt | 0.458 | 0.438 | 0.223 | 0.231 | 0.534 | 0.419 |
+| ss_cold | 0.537 | 0.557 | 0.291 | 0.301 | 0.703 | 0.157 |
+| ss_hot | 0.475 | 0.463 | 0.236 | 0.245 | 0.544 | 0.274 |
+| ff_cold | 0.437 | 0.401 | 0.203 | 0.210 | 0.508 | 0.577 |
+| ff_hot | 0.380 | 0.301 | 0.151 | 0.157 | 0.349 | 0.712 |
 
 ## Sizes
 
@@ -57,10 +59,10 @@ Junction areas and perimeters of every MOS follow the kit's formulas (z1 = 0.34 
 
 | block | device | W / L (µm), fingers | role |
 |---|---|---|---|
-| gm | XN1 to XN4 | 40 / 0.5, 8 | input, 35 µA each |
-| gm | XNC1 to XNC4 | 40 / 0.5, 8 | NMOS cascode |
-| gm | XPC1 to XPC4 | 10.4 / 0.13, 2 | PMOS cascode, minimum L for low drain capacitance |
-| gm | XP1 to XP4 | 40 / 1, 8 | PMOS source |
+| gm | XN1 to XN4 | 6 / 0.25, 2 | input, 50 µA each at full current |
+| gm | XNC1 to XNC4 | 60 / 0.5, 8 | NMOS cascode |
+| gm | XPC1 to XPC4 | 14.86 / 0.13, 2 | PMOS cascode, minimum L for low drain capacitance |
+| gm | XP1 to XP4 | 57.14 / 1, 10 | PMOS source, ten unit fingers |
 | gm | XPD, XPCD | 11.43 / 1, 2 and 2.972 / 0.13, 1 | diode side at 10 µA |
 | gm | XRPG1 to XRPG4 | rhigh 0.5 / 30.9 | leg gate filters, 0.1 MΩ |
 | gm | XCPG1 to XCPG4 | PMOS 80 / 10, 8 | leg gate filters, about 9 pF to VDD |
@@ -74,12 +76,12 @@ Junction areas and perimeters of every MOS follow the kit's formulas (z1 = 0.34 
 | bias | XPR | 2.4 / 1 | PMOS source replica |
 | bias | XP1 to XP4, XPC1 to XPC3 | 2.857 / 1 and 2.857 / 0.5 a unit | leg densities at 2.5 µA |
 | bias | XPCR | 0.743 / 0.13 | leg cascode density, makes VCP |
-| bias | XNR, XNCR | 3 / 0.5, 2.857 / 0.5 | input and cascode replicas |
+| bias | XNR, XNCR | 0.33 / 0.25, 2.857 / 0.5 | input and cascode replicas |
 | bias | XNB | 2 / 2 | slicer bias at 5 µA |
 
-## Results
+## First-cut results
 
-All figures in this section and the next are from the first cut's schematics, before the leg gate filters and the short PMOS cascodes went in (XPC 40/0.5 µm, XPCR 2.857/0.5 µm), run on a hand testbench. The current cells' figures are those of the sign-off run in the README. The testbench loads the core as the top cell does: the bias block, 1 MΩ rhigh feedback (`w=0.5u l=367.5u` stand-in), 8 pF cap_cmim plus 1 pF on each pin, C0 = 3 pF, and IREF from two stacked `sg13_lv_pmos` (16 µm wide) with gates tracking VDD. The negative resistance is −Re(V(XIN, XOUT)/I) for a 1 A AC source between the pins, at 32 MHz in H and 8 MHz in L. The transconductance is the short-circuit value at the same frequencies (XOUT held by 1 F, XIN driven through 1 F). The VDD change is the supply source's current at .op at 1.08 and 1.32 V, with the corner's process and temperature. Currents are at the corner's own VDD.
+All figures in this section are from the first cut's schematics (40/0.5 µm input devices at 35 µA), before the leg gate filters and the short PMOS cascodes went in (XPC 40/0.5 µm, XPCR 2.857/0.5 µm), run on a hand testbench. The current cells' figures are those of the sign-off run in the README. The testbench loads the core as the top cell does: the bias block, 1 MΩ rhigh feedback (`w=0.5u l=367.5u` stand-in), 8 pF cap_cmim plus 1 pF on each pin, C0 = 3 pF, and IREF from two stacked `sg13_lv_pmos` (16 µm wide) with gates tracking VDD. The negative resistance is −Re(V(XIN, XOUT)/I) for a 1 A AC source between the pins, at 32 MHz in H and 8 MHz in L. The transconductance is the short-circuit value at the same frequencies (XOUT held by 1 F, XIN driven through 1 F). The VDD change is the supply source's current at .op at 1.08 and 1.32 V, with the corner's process and temperature. Currents are at the corner's own VDD.
 
 | corner | −R H (Ω) | −R L (Ω) | gm H (mS) | gm L (mS) | I core H / L (µA) | I bias (µA) | VDD change H / L (%) |
 |---|---|---|---|---|---|---|---|
@@ -102,25 +104,36 @@ Crossings, run once:
 
 With EN low at tt, XIN and XOUT sit at VSS (below 3 µV), IREF rises to VDD and no higher, and the supply current is 4.6 nA (285 nA at ff_hot).
 
-## Headroom at ss_cold
+## Headroom at the slow corners
 
-The table below is from .op at ss_cold (ss, 1.08 V, −40 °C) in range H. For the swing, XIN is held at its rest point and XOUT is forced 0.3 V below and above it by sources, so these are DC points rather than a transient. The rule is Vds > Vdsat + 50 mV, with Vdsat the model's vdss. Legs 2 to 4 match leg 1.
+The slow corners at 1.08 V set the headroom: ss_cold for the PMOS side and ss_hot for the NMOS side. At rest (full current, no swing) every core device must keep 30 mV over the model's vdss. The table is negr's operating point in range H on the schematic (`signoff sim signoff/punkel.toml negr --schematic --at devices=1`), leg 1 and the diode side; legs 2 to 4 match leg 1.
 
-| device | Vgs (V) | Vdsat (V) | Vds at rest (V) | rest | Vds, XOUT −0.3 V | XOUT −0.3 V | Vds, XOUT +0.3 V | XOUT +0.3 V |
-|---|---|---|---|---|---|---|---|---|
-| XN1 input | 0.382 | 0.097 | 0.187 | sat | 0.076 | triode | 0.198 | sat |
-| XNC1 NMOS cascode | 0.404 | 0.097 | 0.195 | sat | 0.006 | triode | 0.484 | sat |
-| XPC1 PMOS cascode | 0.566 | 0.119 | 0.412 | sat | 0.709 | sat | 0.119 | triode |
-| XP1 PMOS source | 0.551 | 0.138 | 0.286 | sat | 0.289 | sat | 0.279 | sat |
-| XPD diode-side source | 0.551 | 0.138 | 0.284 | sat | 0.284 | sat | 0.284 | sat |
-| XPCD diode-side cascode | 0.568 | 0.120 | 0.267 | sat | 0.267 | sat | 0.267 | sat |
+| device | vds ss_cold (V) | vdss ss_cold (V) | margin ss_cold (mV) | vds ss_hot (V) | vdss ss_hot (V) | margin ss_hot (mV) |
+|---|---|---|---|---|---|---|
+| XN1 input | 0.301 | 0.134 | 167 | 0.245 | 0.189 | 56 |
+| XNC1 NMOS cascode | 0.236 | 0.096 | 140 | 0.229 | 0.147 | 82 |
+| XPC1 PMOS cascode | 0.268 | 0.131 | 137 | 0.355 | 0.181 | 175 |
+| XP1 PMOS source | 0.274 | 0.139 | 136 | 0.250 | 0.197 | 53 |
+| XPD diode-side source | 0.275 | 0.139 | 136 | 0.244 | 0.197 | 47 |
+| XPCD diode-side cascode | 0.277 | 0.132 | 146 | 0.258 | 0.182 | 75 |
 
-At rest every core device is saturated with at least 90 mV beyond Vdsat. A 0.3 V swing pushes the NMOS pair into triode at the bottom and the PMOS cascode at the top, so the amplitude is clipped there. The settled amplitudes in `doc/settled_amplitude.md` are 0.37 to 0.75 V a pin at ss_cold, so in normal operation the stack leaves saturation at both ends of every cycle, and the ripple and duty benches start near that amplitude to judge it.
+While the crystal swings only the legs' PMOS source and cascode must stay saturated, because a PMOS device in triode ties XOUT to VDD while an NMOS device in triode at XOUT's trough ties it to VSS, the quiet rail. `benches/headroom.sp` runs the 16 MHz crystal (the one the loop takes furthest from full current) at its recorded regulated swing with the loop's filter node preset, and takes the smallest vds − vdss over the last four cycles of a 4 µs run (`sh benches/schematic_run.sh CORNER headroom`, schematic). The first column is the run's operating point, which has the regulated current, not the full current of the table above.
 
-## Limits of this first cut
+| device | ss_cold at t = 0 (mV) | ss_cold over the cycle (mV) | ss_hot at t = 0 (mV) | ss_hot over the cycle (mV) |
+|---|---|---|---|---|
+| XN1 input | 269 | −199 | 148 | −296 |
+| XNC1 NMOS cascode | −33 | −243 | −82 | −235 |
+| XPC1 PMOS cascode | 198 | 100 | 237 | −9 |
+| XP1 PMOS source | 283 | 261 | 191 | 177 |
+| XPD diode-side source | 270 | 256 | 164 | 166 |
+| XPCD diode-side cascode | −28 | −9 | −91 | −98 |
 
-- At the hot corners XOUT rests at 0.2 to 0.29 V, which cannot hold two stacked NMOS at Vdsat + 50 mV (the model's Vdsat is about 0.15 V there). The input device sits below its Vdsat at ss_hot (0.129 against 0.150 V) and both NMOS are below it at ff_hot. Only the ss_cold point is held to the saturation rule.
-- For that reason the output conductance costs more than the 3 % aimed for at the hot corners. An estimate of g/(ωC2)² from Re Y at XOUT (XIN at AC ground, Rfb included) gives 8 Ω in H (4 %) and 22 Ω in L (3 %) at ss_hot, and 29 Ω in H (16 %) and 93 Ω in L (12 %) at ff_hot. The −R figures above already include this loss.
-- The MN and VCP sinks have no cascode. At ss_cold they run at 50 and 40 mV beyond Vdsat, and the IBP cascode in the bias block has 70 mV.
-- At ss_cold the IREF pin sits at 0.74 V, so the reference source has 0.34 V of headroom from a 1.08 V supply.
+XOUT runs from −0.012 to 0.527 V at ss_cold and from −0.017 to 0.612 V at ss_hot. At ss_cold the PMOS pair keeps 100 mV over the whole cycle, as the plan asks. At ss_hot the regulated swing is the highest of all corners (rppd's wcs corner raises the set point by about 10 %) and the leg's PMOS cascode touches triode by 9 mV at XOUT's peak, where it also has the highest vdss. At the regulated current the NMOS cascode and the diode-side cascode XPCD sit in triode even at t = 0, because VCN and VCP keep their full-current values while the legs' Vgs shrink. The diode-side cascode in triode moves the mirror's ratio, which the loop takes up, and its drain is not on XOUT.
+
+## Limits
+
+- At ff_hot XOUT rests at 0.380 V, and the input device sits 40 mV below its vdss (the diode-side source 1 mV below). Only the slow corners are held to the saturation rule.
+- At ss_hot, at the regulated swing, the legs' PMOS cascode touches triode by 9 mV at XOUT's peak (table above).
+- In the first cut the output conductance cost more than the 3 % aimed for at the hot corners. An estimate of g/(ωC2)² from Re Y at XOUT (XIN at AC ground, Rfb included) gives 8 Ω in H (4 %) and 22 Ω in L (3 %) at ss_hot, and 29 Ω in H (16 %) and 93 Ω in L (12 %) at ff_hot. The −R figures above already include this loss.
+- The MN and VCP sinks have no cascode. The IBP sink's cascode (now under the loop's steering pair, node IBS) is near the edge of saturation at ss_cold at full current, which raises the ibias figure there (`doc/agc_design.md`). At the crossing ss, −40 °C with bcs passives, ibias reads 0.93 % against the 1 % limit.
 - The cascode gate lines VCN and VCP each leave the divider at a node with 0.05 to 0.15 MΩ of source resistance. A mismatch of the P and N currents feeding MN or MP moves the split directly, so mismatch runs should check it.
