@@ -60,8 +60,8 @@ foreach case 1 2
     alterparam xcm = 6f
     alterparam xrm = 40
     alterparam xrange = 1
-    set ta = 2e-6
-    set tb = 5e-6
+    set ta = 1e-6
+    set tb = 3e-6
   else
     if $selected = 2
       set run = 1
@@ -75,8 +75,8 @@ foreach case 1 2
     alterparam xcm = 12f
     alterparam xrm = 150
     alterparam xrange = 0
-    set ta = 2e-6
-    set tb = 8e-6
+    set ta = 1e-6
+    set tb = 5e-6
   end
   if $run = 1
     alterparam xfilt = 'vf_{$xname}_{$corner}'

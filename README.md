@@ -11,20 +11,26 @@ reaches XIN, XOUT or the slicer passes through a cascode, and every bias gate is
 own rail. The NMOS input device carries an NMOS cascode, and its PMOS current source is cascoded
 on both the diode and the output side of its mirror, so the drains match and the output
 resistance is high. The cascode gates come from replicas of the leg devices, so they track
-process and temperature and keep the stack saturated at ss_cold and 1.08 V. A VDD step then
-moves neither the core's current nor the rest point of XOUT, and the negative resistance hardly
-depends on VDD.
+process and temperature and keep the stack saturated at the slow corners and 1.08 V. A VDD step
+then moves neither the core's current nor the rest point of XOUT, and the negative resistance
+hardly depends on VDD.
+
+An amplitude regulation loop keeps the cascodes working while the crystal swings. It senses
+XOUT's peak through a small capacitor and steers part of the bias block's 10 µA away from the
+legs' mirror, so every crystal settles near 0.28 V a pin with the legs' PMOS source and cascode
+saturated over the cycle, instead of clipping at both rails. With no swing the loop asks for the
+full current, so start-up and the small-signal −R are those of the unregulated core.
 
 ```
  VDD (shared with the CPU)
- IREF 10 uA --> +-------------+  IBP, VCN, VCP   +--------------------------+
- EN ----------> | punkel_bias |----------------->| punkel_gm                |--+-- XOUT --+
-                | cascode     |                  | 4 cascoded legs          |  |          |
-                | mirror,     |                  | RANGE: L leg 1, H 1 to 4 |  |       crystal
-                | replicas    |                  |                          |<-+-- XIN ---+
-                +-------------+                  +--------------------------+
-                       | VBN                      punkel_rfb: 1 Mohm rhigh, XIN to XOUT
-                       v                          C1, C2: 8 pF cap_cmim, XIN and XOUT to VSS
+ IREF 10 uA --> +-------------+ IBS  +------------+ IBP   +--------------------------+
+ EN ----------> | punkel_bias |----->| punkel_agc |------>| punkel_gm (drawn)        |--+-- XOUT --+
+                | cascode     |      | XOUT peak  |       | 4 cascoded legs          |  |          |
+                | mirror,     |      | against a  |<------| RANGE: L leg 1, H 1 to 4 |  |       crystal
+                | replicas    |      | rppd Vref  | XOUT  |                          |<-+-- XIN ---+
+                +-------------+      +------------+       +--------------------------+
+                  | VBN, VCN, VCP                      punkel_rfb: 1 Mohm rhigh, XIN to XOUT
+                  v                                    C1, C2: 8 pF cap_cmim, XIN and XOUT to VSS
                 +--------------------------------------------+
                 | punkel_slicer: XIN, XOUT AC-coupled onto   |--> CLK
                 | an NMOS pair with hysteresis, current-mode |
@@ -35,8 +41,8 @@ depends on VDD.
 | pin | function |
 |---|---|
 | VDD, VSS | 1.08 to 1.32 V supply, shared with the CPU's logic |
-| XIN, XOUT | crystal pins, resting at the input device's Vgs; pulled to VSS when EN is low |
-| IREF | 10 µA pushed into the pin from VDD; high impedance when EN is low |
+| XIN, XOUT | crystal pins, resting at the input device's Vgs (0.38 to 0.54 V over the corners); pulled to VSS when EN is low |
+| IREF | 10 µA pushed into the pin from VDD; the pin sits one Vgs up (0.22 to 0.41 V); high impedance when EN is low |
 | EN | static; high runs the oscillator, low leaves leakage only and holds CLK low |
 | RANGE | static; low selects L (one leg), high selects H (four legs) |
 | CLK | rail-to-rail clock into one sg13g2_buf_2 input and 20 fF of wire |
@@ -76,24 +82,32 @@ operation in place.
 ## Using it
 
 The project needs these tools, which come with the machine and are not installed by the
-project: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command.
-`.ci/run` installs the rest (Tcl and make) from Debian's packages. Only a `signoff run` whose last
-line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+project: ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command. `.ci/run` installs the rest (Tcl and make) from
+Debian's packages. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make sim CORNER=tt RANGE=H` | every transistor bench of that range at that corner (`ss` and `ff` take both slow or both fast corners) |
-| `make test` | our own tests, `signoff run` on each configuration in `signoff/`, then `signoff/pending`, closing with `N passed, N failed` |
+| `make sim CORNER=tt RANGE=H` | every transistor bench of that range at that corner (`ss` and `ff` take both slow or both fast corners), with punkel_gm extracted |
+| `make layout` | draws punkel_gm with `layout/punkel_gm.tcl` into `build/layout/punkel_gm.gds` |
+| `make lvs` | the kit's DRC and the match on the drawn core (`signoff run signoff/punkel_core.toml --only drc,lvs`), then our own LU.b and wide-line spacing script |
+| `make pex CORNER=tt` | negr and osc on the extracted core at that corner |
+| `make ripple-phase CORNER=ss_cold` | outside CI: the ripple bench at four ripple delays a crystal, with the worst slot |
+| `make test` | our own tests, `make layout`, `signoff run` on each configuration in `signoff/`, then `signoff/pending`, closing with `N passed, N failed` |
 
-`make layout`, `make lvs`, `make pex` and `make model` are not built yet and stop with an error.
+`make model` is not built yet and stops with an error. Runs outside CI that feed the benches
+and notes: `sh benches/settled.sh CORNER CASE "VX ..."` with `benches/settled_table.py` (the
+regulated swings in `benches/preset.inc`), and `sh benches/schematic_run.sh CORNER BENCH` (any
+deck on the schematics at a locked corner or at a crossing, for example `headroom`).
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `cells/` | one block a file: `punkel_bias`, `punkel_gm`, `punkel_rfb`, `punkel_slicer` and the top `punkel` |
-| `benches/` | ngspice decks (negr, osc, ibias, ripple, pull, start, stab, noise), the bench crystal, reference source, presets and corner lookup, `edges.tcl` (the ripple bench's edge comparison), and `settled.sh` with `settled.sp`, which find the settled amplitudes outside CI |
-| `signoff/` | the configuration `punkel.toml`, the locked limits, `pending` |
-| `tests/` | tests of `edges.tcl`, `cases/` (own inputs), `faults/` (planted bugs as patches) |
-| `doc/` | design review, design notes, the settled amplitudes, design failures |
+| `cells/` | one block a file: `punkel_bias`, `punkel_gm`, `punkel_agc`, `punkel_rfb`, `punkel_slicer` and the top `punkel` |
+| `benches/` | ngspice decks (negr, osc, ibias, ripple, pull, start, stab, noise, loop, and headroom and padneg outside CI), the bench crystal, reference source, presets and corner lookup, `edges.tcl` (the ripple bench's edge comparison), `phasor.tcl` (the pull bench's 20 MHz component), and the scripts that find the regulated swings |
+| `layout/` | `punkel_gm.tcl` (the drawn core), `fix_rhigh.py`, `rules.py` (LU.b and wide-line spacing), `render.py` |
+| `signoff/` | the configurations `punkel.toml` and `punkel_core.toml`, the locked limits, `pending` |
+| `tests/` | tests of `edges.tcl`, `phasor.tcl` and `rules.py`, `cases/` (own inputs), `faults/` (planted bugs as patches) |
+| `doc/` | design review, design notes for the core, the loop, the slicer and the layout, the regulated swings, design failures |

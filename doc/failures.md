@@ -159,3 +159,37 @@ The first extraction of the drawn core shorted VDD, XIN, XOUT, VCN and VCP toget
 MOS generator draws Metal2 and Via1 on every source and drain strip by default, so Metal2 straps
 laid across a device touched strips of other nets. The script now draws every device with
 `viasrc 0 viadrn 0 viagate 0` and places every via itself, and LVS matched on the next run.
+
+## The ripple row fails once its edges are read after the supply step
+
+With the loop in place and the edge window 1.1 µs after the ripple starts (so that the gate
+filters have settled from the 50 mV mean step that a one-sided ripple makes at the ss and ff
+corners), the sign-off run of 2026-12-26 (punkel_gm extracted, the other blocks schematic) gave
+8 and 11 ps at tt but 113.9 ps (32 MHz, ss_cold), 141.8 ps (16 MHz, ss_hot) and 120.2 ps (16 MHz,
+ff_cold) against 100. Pairing each edge of the clean and the rippled run shows that the falling
+CLK edges move (about +100 to +170 ps at ss_hot, −90 to −107 ps at ff_cold, following the sign of
+the mean step) while the rising edges move by 10 to 40 ps, and that the move builds up over about
+0.5 µs after the ripple starts. The earlier bench read its window 50 ns after the ripple started
+and so saw only the start of it. At the regulated swing the slicer's DEC node slews at 1.3 to
+1.4 V/ns on the 16 MHz crystal at ss_hot, below the plan's 2.5 V/ns, and VCN carries 110 to
+150 mV peak to peak in range H. Neither alone explains a one-sided move of this size, and the
+cause is not found yet. The row stands in `signoff/pending`.
+
+## The regulated swing doubled the pulling of a 20 MHz crystal
+
+The pull bench's figure is the edge swing of a 20 MHz crystal whose own swing is vx, and it goes
+as (port ripple)/vx. The loop cut the port's 20 MHz ripple at ss_cold from −29.7 dB to −49.1 dB,
+but it also cut the 20 MHz crystal's swing from 1.29 V to 0.58 V, so the figure went from about
+670 ps to 157 ps (ss_cold), and 100.9 ps at tt, 158.2 ps at ff_cold, against the own row's
+100 ps. The `.ac` figure at rest is of the same size (111 to 141 ps), so the remaining path is the
+at-rest one: the PMOS cascodes' drain junctions sit in the VDD well and couple VDD straight onto
+XOUT. A separate well for each leg's cascode, tied to its source, is the next step to try.
+
+## The detector's offset moves the regulated swing under mismatch
+
+The own row swing_mismatch reads, for 16 fixed-seed mismatch samples at tt, where growth crosses
+zero between the 80 % and 120 % presets on the 32 MHz crystal. Three samples fell below 85 %, the
+worst at 72.4 % (sample 13), and the highest was 111.5 %. A swing error of a quarter is about
+70 mV at the detector, far more than the few mV of offset expected of the 2/0.5 µm followers, so
+the gain pair, the rppd reference and the bleeds need a mismatch budget of their own. The row
+stands in `signoff/pending`.
