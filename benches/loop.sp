@@ -108,7 +108,19 @@ foreach case 1 2
     end
 
     * regulated swing against the recorded one, where growth crosses zero between the presets
-    let swing_pct = (0.8 + 0.4*$rise/($rise - $fall))*100
+    * Outside the bracket a line through the two points says nothing, so the bracket's end is
+    * printed as the bound it is.
+    if $rise <= 0
+      echo "loop: the envelope decays from 80 %, so the regulated swing is below 80 %"
+      let swing_pct = 80
+    else
+      if $fall >= 0
+        echo "loop: the envelope grows from 120 %, so the regulated swing is above 120 %"
+        let swing_pct = 120
+      else
+        let swing_pct = (0.8 + 0.4*$rise/($rise - $fall))*100
+      end
+    end
     echo "swing_pct = $&swing_pct"
   end
 end

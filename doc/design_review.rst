@@ -151,7 +151,9 @@ added D1 to D11 and P1 to P7.
        20 MHz component of the port voltage over whole periods of both tones. The ``.ac``
        figure at rest is printed beside it.
      - own row ripple_pulling (transient) with ``edge_20ppm_rest_ps`` beside it;
-       ``tests/phasor.test``. @@D1@@
+       ``tests/phasor.test``. The ``.ci/run`` of 2026-12-26 (punkel_gm extracted): 78.1 ps (ss_hot) to
+       158.2 ps (ff_cold) oscillating, 111 to 141 ps from the ``.ac`` at rest; the row is
+       missed and stands in ``signoff/pending``.
    * - D2
      - The ripple row was read at one ripple phase, 50 ns after the ripple's 50 mV mean step,
        while the gate filters still settled.
@@ -161,7 +163,8 @@ added D1 to D11 and P1 to P7.
        CI; CI runs the worst slot found at ss_cold (slot 3 for both crystals).
      - The sweep at ss_cold, made before the regulation and on a 5 µs lead-in, gave 54.6 to
        63.0 ps (32 MHz) and 278 to 313 ps (16 MHz, XOUT clipping); it is to be repeated on the
-       regulated core. @@D2@@
+       regulated core. The ``.ci/run`` at slot 3: 8.1 to 11.2 ps at tt but 113.9 ps (ss_cold), 141.8 ps
+       (ss_hot) and 120.2 ps (ff_cold); the row is missed and stands in ``signoff/pending``.
    * - D3
      - At ss_hot XOUT rested at 0.287 V and the input device had 0.129 V against a vdss of
        0.150 V.
@@ -187,19 +190,21 @@ added D1 to D11 and P1 to P7.
      - The output noise is referred to XIN through the gain from XIN to XOUT, and the printed
        note names XIN.
      - stretch row noise at every corner: 2.3 to 3.4 nV/√Hz before the regulation loop.
-       @@D5@@
+       The ``.ci/run``: 2.26 to 3.36 nV/√Hz, met.
    * - D6
      - Duty was judged at C0 = 3 pF only, where −R is lowest.
      - serious
      - The regulation, and the osc bench's small_c0 case: the 16 and 4 MHz crystals with
        C0 = 1 pF.
-     - own row duty_small_c0 at every corner. @@D6@@
+     - own row duty_small_c0 at every corner. The ``.ci/run``: 49.5 to 51.0 %.
    * - D7
      - No bench lowered EN while the crystal rang.
      - minor
      - A restart case in the start bench: EN low from 1 to 4 µs on the ringing 32 MHz crystal.
      - start prints ``restart_clk_max_pct`` (CLK while EN is low), ``restart_growth`` and
-       ``restart_overshoot_pct``. @@D7@@
+       ``restart_overshoot_pct``. The ``.ci/run``: CLK stays below 0.001 % of VDD while EN is
+       low; after EN rises XOUT reaches 0.87 to 1.09 V before the loop takes it back, and the
+       growth 8 µs later is −4.0 to 10.6 /ms. The millisecond record is the model's.
    * - D8
      - ``edges.tcl`` failed on an edge-count mismatch whenever an edge crossed a window end.
      - minor
@@ -222,7 +227,8 @@ added D1 to D11 and P1 to P7.
      - The unit currents are as built; the regulated swing leaves the cascode gates a smaller
        swing to couple.
      - osc prints ``vcn_mean``, ``vcn_pp_mv``, ``vcp_mean`` and ``vcp_pp_mv`` at every
-       corner. @@D10@@
+       corner. The ``.ci/run``: VCN 0.347 to 0.703 V with 107 to 155 mV peak to
+       peak in range H and 40 to 63 mV in range L; VCP 2 to 3 mV.
    * - D11
      - The 1 pF pad is an estimate with no ESD diodes, and the drive level is on no line.
      - minor
@@ -244,7 +250,8 @@ added D1 to D11 and P1 to P7.
      - serious
      - punkel_agc steers the bias block's IBP sink only; replicas and slicer bias stay on the
        unregulated mirror.
-     - osc prints VCN, VCP and the slicer tail at the regulated swing at every corner. @@P2@@
+     - osc prints VCN, VCP and the slicer tail at the regulated swing at every corner. The ``.ci/run``: VCN and VCP as in D10;
+       the slicer's tail keeps at least 125 mV (ff_hot, range H).
    * - P3
      - A slow attack lets an overdriven crystal overshoot the set point by 65 to 80 %.
      - serious
@@ -269,13 +276,15 @@ added D1 to D11 and P1 to P7.
        ripple, pull and loop; each prints FILT's drift.
      - osc prints ``filt_t0_err_mv`` and ``filt_drift_mv``; own rows loop_from_below and
        loop_from_above show growth of opposite signs from 80 % and 120 % of the regulated
-       swing at every corner. @@P5@@
+       swing at every corner. The ``.ci/run``: FILT starts at its preset and drifts by −3.0 to −10.7 mV
+       over the osc runs.
    * - P6
      - The top crystal of each range settles barely above the set point, so the loop keeps
        most of the current there.
      - minor
      - Targets 200 µA (H) and 80 µA (L).
-     - idd_h and idd_l at the regulated swing. @@P6@@
+     - idd_h and idd_l at the regulated swing. The ``.ci/run``: idd_h 220 µA and idd_l 86.8 µA at tt, with the legs at 50 µA each
+       at rest.
    * - P7
      - The model had no state for the pin averages and no stated initial swing.
      - minor
