@@ -193,3 +193,31 @@ worst at 72.4 % (sample 13), and the highest was 111.5 %. A swing error of a qua
 70 mV at the detector, far more than the few mV of offset expected of the 2/0.5 µm followers, so
 the gain pair, the rppd reference and the bleeds need a mismatch budget of their own. The row
 stands in `signoff/pending`.
+
+## The circuit fault stopped reaching the simulated core
+
+The planted fault that drove three leg cascode pull-downs from the wrong control line patched
+`cells/punkel_gm.spice`. Once punkel_gm had its layout key, every row simulated the extracted
+netlist, so the patched schematic changed nothing and the fault went uncaught in the first whole
+run. The fault now swaps the drains of the regulation loop's steering pair in
+`cells/punkel_agc.spice`, a block that stays a schematic; negr_h falls to −3.7 Ω with it.
+
+## The ripple bench's tick cost more than it saved
+
+The zero-amplitude pulse with 1 ps edges, meant to hold the step at 50 ps in the edge window,
+cut the step to about 4 ps after each of its breakpoints: 104,000 of a run's 117,000 time
+points fell in the 0.45 µs it covered, and the bench missed its 20-minute limit at tt. One fixed
+50 ps maximum step over a run shortened to 2.5 µs replaced it.
+
+## ngspice repeated time points where breakpoints met
+
+Where the tick's and the ripple's breakpoints coincided, ngspice wrote the same time point up to
+hundreds of times, and the first `edges.tcl` would have failed on time not increasing. It now
+skips an exact repeat and still fails on time going backwards; both are tested.
+
+## The cascode-gate branch slowed the start or moved the bias
+
+Giving the mirror's cascode gate GC its own diode branch (so that IREF sits one Vgs up) first
+took a whole unit of current, which raised the ibias figure at ss_cold from 0.78 to 0.84 %,
+because both drains of that branch follow VDD. A quarter unit charged GC's 2 pF too slowly and
+delayed start-up by 3.7 µs. Half a unit with 0.6 pF on GC gave 0.755 % and about 1.3 µs.
