@@ -32,10 +32,15 @@ ripple-phase:
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# punkel_gm drawn, then checked: the kit's DRC, the match, our own layout rules
+# punkel_gm drawn, and extracted with parallel fingers merged for the benches
 layout:
 	$(MAGIC) layout/punkel_gm.tcl
+	rm -f build/layout/punkel_gm_flat.spice build/layout/punkel_gm_merged.spice
+	$${PYTHON_EXE:-python3} layout/flatten.py build/layout/punkel_gm.gds build/layout/punkel_gm_flat.gds
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/extract.tcl > extract.log
+	$${PYTHON_EXE:-python3} layout/merged.py build/layout/punkel_gm_flat.spice build/layout/punkel_gm_merged.spice
 
+# the kit's DRC, the match, our own layout rules
 lvs: layout
 	signoff run signoff/punkel_core.toml --only drc,lvs
 	$${PYTHON_EXE:-python3} layout/rules.py build/layout/punkel_gm.gds

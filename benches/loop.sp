@@ -45,6 +45,8 @@ op
 set selected = $&v(caseflag)
 
 * the 32 MHz crystal in range H, the 8 MHz one in range L; growth windows start at ta and tb
+* The windows open after 5 us, because a sample whose filter balance lies off the nominal preset
+* takes 5 to 10 us to settle its legs' current and pin averages, and earlier windows read that.
 foreach case 1 2
   set run = 0
   if $case = 1
@@ -60,8 +62,8 @@ foreach case 1 2
     alterparam xcm = 6f
     alterparam xrm = 40
     alterparam xrange = 1
-    set ta = 1e-6
-    set tb = 3e-6
+    set ta = 5e-6
+    set tb = 7e-6
   else
     if $selected = 2
       set run = 1
@@ -75,8 +77,8 @@ foreach case 1 2
     alterparam xcm = 12f
     alterparam xrm = 150
     alterparam xrange = 0
-    set ta = 1e-6
-    set tb = 5e-6
+    set ta = 5e-6
+    set tb = 7e-6
   end
   if $run = 1
     alterparam xfilt = 'vf_{$xname}_{$corner}'

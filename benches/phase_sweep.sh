@@ -15,8 +15,8 @@ out=${OUT:-build/ripple_phase}/$corner
 mkdir -p "$(dirname "$out")"
 
 # edge window of benches/ripple.sp
-from=2.1e-6
-to=2.5e-6
+from=1.7e-6
+to=2.1e-6
 
 # slots 0 to 3 put the ripple a quarter of the phase spacing later each time
 signoff sim signoff/punkel.toml ripple --corner "$corner" --samples 0 --at phase=0,1,2,3 \
@@ -62,7 +62,7 @@ awk -v corner="$corner" '
     END {
         step["f32"] = 0.78125
         step["f16"] = 1.5625
-        printf "ripple phase sweep at %s (schematic)\n\n", corner
+        printf "ripple phase sweep at %s (punkel_gm extracted)\n\n", corner
         printf "| crystal | slot | delay (ns) | shift (ps) |\n|---|---|---|---|\n"
         split("f32 f16", crystals, " ")
         for (c = 1; c <= 2; c++) {

@@ -11,8 +11,8 @@
 * ripple phase
 * The window's edges meet the ripple at phases 3.125 ns apart at 32 MHz and 6.25 ns at 16 MHz,
 * so a quarter of that covers the rest. The sweep (benches/phase_sweep.sh) sets phase to 0 to 3.
-* Otherwise each crystal runs at its worst slot of the sweep at ss_cold, slot 3 for both.
-.param phase=-1 phase_f32=3 phase_f16=3
+* Otherwise each crystal runs at its worst slot of the sweep at ss_cold: 3 at 32 MHz, 0 at 16 MHz.
+.param phase=-1 phase_f32=3 phase_f16=0
 .param slot='phase >= 0 ? phase : (xcrystal > 1.5 ? phase_f16 : phase_f32)'
 .param delay='slot*(xcrystal > 1.5 ? 1.5625n : 0.78125n)'
 
@@ -21,12 +21,12 @@
 
 * 100 mV pp inside 1.08 to 1.32 V: centred at tt, up only at 1.08 V, down only at 1.32 V
 .param riplow='min(max(vdd - 0.05, 1.08), 1.22) - vdd' riphigh='riplow + 0.1'
-.param start='1u + delay' steplow='amplitude*riplow' stephigh='amplitude*riphigh'
+.param start='0.6u + delay' steplow='amplitude*riplow' stephigh='amplitude*riphigh'
 
 * The clean run keeps this source at zero amplitude, so both runs share its breakpoints. The
-* ripple starts at 1 us and edges are read from 2.1 to 2.5 us, after the gate filters have
-* settled from the ripple's 50 mV mean step at the ss and ff corners (0.1 to 0.9 us). The crystal
-* and the loop start at their regulated state, so the pins need no longer lead-in.
+* ripple starts at 0.6 us and edges are read from 1.7 to 2.1 us, after the slicer has settled
+* from the ripple's 50 mV mean step at the ss and ff corners (within 0.5 us). The crystal and
+* the loop start at their regulated state, so the pins need no longer lead-in.
 Vsupply supply0 0 {vdd}
 Vripple supply supply0 pwl(0 0 {start} 0 {start+1n} {stephigh} {start+25n} {stephigh} {start+26n} {steplow}
 + {start+50n} {steplow} {start+51n} {stephigh}) r={start+1n}
@@ -79,7 +79,7 @@ foreach crystal 1 2
     reset
     * One fixed 50 ps maximum step over the whole run. A zero-amplitude tick that held the step
     * only near the window cost more, because every 1 ps edge of it cut the step to a few ps.
-    tran 50p 2.5u 0 50p
+    tran 50p 2.1u 0 50p
     let slot = v(slotsense)[0]
     set slot = $&slot
     let delay_ns = slot*(0.78125 + ($crystal - 1)*0.78125)
@@ -92,10 +92,10 @@ foreach crystal 1 2
 
     let vcm = v(xxtal.m2) - v(xxtal.m3)
     meas tran amp_a max vcm from=0.5u to=0.5625u
-    meas tran amp_b max vcm from=2.4375u to=2.5u
-    let rate = ln(amp_b/amp_a)/1.9375e-6/1000
+    meas tran amp_b max vcm from=2.0375u to=2.1u
+    let rate = ln(amp_b/amp_a)/1.5375e-6/1000
     echo "growth = $&rate"
-    meas tran filt_end avg v(xdut.xagc.filt) from=2.1u to=2.5u
+    meas tran filt_end avg v(xdut.xagc.filt) from=1.7u to=2.1u
     let filt_drift_mv = (filt_end - v(xdut.xagc.filt)[0])*1000
     print filt_drift_mv
   end

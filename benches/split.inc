@@ -2,7 +2,7 @@
 * VDDSLICER and the feedback resistor ending on FB instead of XIN. Keep it equal to
 * cells/punkel.spice otherwise.
 .subckt punkel_split VDD VDDSLICER VSS XIN FB XOUT IREF EN RANGE CLK
-Xbias VDD VSS IREF EN IBS VCN VCP VBN punkel_bias
+Xbias VDD VSS IREF EN IBS VCN VCP VBN XOUT punkel_bias
 Xagc VDD VSS XOUT EN VBN IBS IBP punkel_agc
 Xgm VDD VSS XIN XOUT IBP VCN VCP EN RANGE punkel_gm
 Xrfb FB XOUT VSS punkel_rfb

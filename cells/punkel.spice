@@ -1,6 +1,6 @@
 * punkel Pierce crystal oscillator, top cell
 .subckt punkel VDD VSS XIN XOUT IREF EN RANGE CLK
-Xbias VDD VSS IREF EN IBS VCN VCP VBN punkel_bias
+Xbias VDD VSS IREF EN IBS VCN VCP VBN XOUT punkel_bias
 Xagc VDD VSS XOUT EN VBN IBS IBP punkel_agc
 Xgm VDD VSS XIN XOUT IBP VCN VCP EN RANGE punkel_gm
 Xrfb XIN XOUT VSS punkel_rfb

@@ -1,6 +1,6 @@
 * punkel_bias: IREF mirror, cascode gate replicas and slicer bias
 
-.subckt punkel_bias VDD VSS IREF EN IBP VCN VCP VBN
+.subckt punkel_bias VDD VSS IREF EN IBP VCN VCP VBN XOUT
 
 * enable inverter
 XENBP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum logic
@@ -85,5 +85,15 @@ XNB VBI VBI VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 XRVB VBI VBN VSS rhigh w=0.5e-6 l=61.7e-6 b=0 $ 0.2 Mohm with 0.6 pF
 XVBNDN VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds slicer bias off
 XCVBN VBN VSS cap_cmim w=20e-6 l=20e-6 $ 0.6 pF to VSS
+
+* XOUT ripple canceller
+* The legs' PMOS cascodes couple VDD onto XOUT through their gate overlap (VCP follows VDD) and
+* their drain junctions, about 40 fF in all. XCX puts the same capacitance from VDD onto a
+* quiet NMOS diode, and its copy on XOUT takes that current back out.
+XPX SX DP VDD VDD sg13_lv_pmos w=2.857u l=1u ng=1 ad=0.9714p as=0.9714p pd=6.394u ps=6.394u $ one unit, about 2 uA
+XPCX CXA VCP SX VDD sg13_lv_pmos w=2.857u l=0.5u ng=1 ad=0.9714p as=0.9714p pd=6.394u ps=6.394u $ leg cascode density
+XNXD CXA CXA VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ small, so its pole stays above 100 MHz
+XNXO XOUT CXA VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:1 copy, about 2.3 uA off XOUT
+XCX VDD CXA cap_cmim w=5.2e-6 l=5.2e-6 $ 41 fF, matches the cascodes' coupling
 
 .ends punkel_bias

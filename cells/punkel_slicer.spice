@@ -17,10 +17,14 @@ XCTL VSS TGL VSS VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XCTH VSS TGH VSS VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gate filter, about 0.2 pF
 
 * input coupling and common mode
+* The pair compares XIN with a fifth of XOUT. XIN follows the crystal's motional current, while
+* XOUT's phase moves with the core's current whenever the supply steps, so XOUT gets little weight.
+* The fifth cancels the share of XOUT that C0 carries onto XIN with the 3 pF bench crystals.
 XCCI GIN XIN cap_cmim w=14u l=14u ; 0.3 pF, divides pair load off XIN
-XCCO GOUT XOUT cap_cmim w=14u l=14u ; 0.3 pF, matches XCCI
-XRBI CM GIN VSS rhigh w=0.5u l=500u ; 1.5 Mohm, high-pass near 0.34 MHz
-XRBO CM GOUT VSS rhigh w=0.5u l=500u ; matches XRBI
+XCCO GOUT XOUT cap_cmim w=6.3u l=6.3u ; 0.06 pF, a fifth of XCCI
+XCCG GOUT VSS cap_cmim w=12.65u l=12.65u ; 0.24 pF, makes up GOUT's 0.3 pF
+XRBI CM GIN VSS rhigh w=0.5u l=110u ; 330 kohm, high-pass near 1.5 MHz, sheds the pins' slow DC moves
+XRBO CM GOUT VSS rhigh w=0.5u l=110u ; matches XRBI
 
 * common-mode replica
 XNRP PREP TGL VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1.25 uA at VBN density
@@ -47,10 +51,10 @@ XPUA DA EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 XPUB DB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, off while enabled
 
 * current-mode second stage
-XP6 MIR DA VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; about 3x the diode current
-XP7 DEC DB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; matches XP6
-XN8 MIR MIR VSS VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; short L for speed
-XN9 DEC MIR VSS VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; matches XN8
+XP6 MIR DA VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; about 6x the diode current, so DEC slews fast through the buffer's VDD-referenced threshold
+XP7 DEC DB VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; matches XP6
+XN8 MIR MIR VSS VSS sg13_lv_nmos w=1.2u l=0.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; short L for speed
+XN9 DEC MIR VSS VSS sg13_lv_nmos w=1.2u l=0.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; matches XN8
 XOFD DEC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, off while enabled
 
 * output buffer, two stages

@@ -149,22 +149,30 @@ added D1 to D11 and P1 to P7.
      - punkel_agc keeps the PMOS pair saturated. The pull bench now runs the 16 MHz crystal at
        90 % of its regulated swing, clean and rippled, and ``benches/phasor.tcl`` takes the
        20 MHz component of the port voltage over whole periods of both tones. The ``.ac``
-       figure at rest is printed beside it.
+       figure at rest is printed beside it. The regulated core still missed (158.2 ps at
+       ff_cold): about 40 fF of cascode gate overlap and drain junction couple VDD onto XOUT.
+       A canceller in punkel_bias (41 fF from VDD into a quiet 2 µA NMOS diode, mirrored 1:1
+       onto XOUT) takes that current back out.
      - own row ripple_pulling (transient) with ``edge_20ppm_rest_ps`` beside it;
-       ``tests/phasor.test``. The ``.ci/run`` of 2026-12-26 (punkel_gm extracted): 78.1 ps (ss_hot) to
-       158.2 ps (ff_cold) oscillating, 111 to 141 ps from the ``.ac`` at rest; the row is
-       missed and stands in ``signoff/pending``.
+       ``tests/phasor.test``. ``signoff sim`` of the pull bench with the canceller (punkel_gm
+       extracted, the slicer and loop as they stood then): 8.0 ps (tt) to 77.2 ps (ss_cold),
+       against 100.2 to 155.0 ps without it; the README gives the whole run. At the ss and ff corners the bench's 20 MHz sum
+       still picks up the pins' drift after the 50 mV mean step and a 16 MHz difference (a
+       scratch fit read 16 µV, about 11 ps, at ss_cold); the bench keeps its plain sum.
    * - D2
      - The ripple row was read at one ripple phase, 50 ns after the ripple's 50 mV mean step,
        while the gate filters still settled.
      - serious
-     - The ripple starts 1.1 µs before the edge window (3.1 to 3.5 µs). ``make ripple-phase
-       CORNER=...`` runs four ripple delays a crystal at a quarter of the edge spacing outside
-       CI; CI runs the worst slot found at ss_cold (slot 3 for both crystals).
-     - The sweep at ss_cold, made before the regulation and on a 5 µs lead-in, gave 54.6 to
-       63.0 ps (32 MHz) and 278 to 313 ps (16 MHz, XOUT clipping); it is to be repeated on the
-       regulated core. The ``.ci/run`` at slot 3: 8.1 to 11.2 ps at tt but 113.9 ps (ss_cold), 141.8 ps
-       (ss_hot) and 120.2 ps (ff_cold); the row is missed and stands in ``signoff/pending``.
+     - The ripple starts 1.1 µs before the edge window (now 0.6 µs, window 1.7 to 2.1 µs).
+       ``make ripple-phase CORNER=...`` runs four ripple delays a crystal at a quarter of the
+       edge spacing outside CI; CI runs the worst slot found at ss_cold (slot 3 at 32 MHz,
+       slot 0 at 16 MHz). Read after the step, the regulated core missed at the ss and ff
+       corners, because the step moved XOUT's phase and the pins' averages for microseconds.
+       The slicer now compares XIN with a fifth of XOUT through a 1.5 MHz high-pass, and its
+       DEC stage is twice as strong (``doc/failures.md``).
+     - The sweep at ss_cold on the present design (punkel_gm extracted): 43.3 to 50.4 ps
+       (32 MHz) and 35.0 to 63.9 ps (16 MHz); two clean runs of different slots differ by 5.2
+       ps (32 MHz) and 1.7 ps (16 MHz), the numerical null. The README gives the whole run's figures.
    * - D3
      - At ss_hot XOUT rested at 0.287 V and the input device had 0.129 V against a vdss of
        0.150 V.
@@ -268,7 +276,12 @@ added D1 to D11 and P1 to P7.
        steering pair.
      - ``doc/settled_amplitude.md``: regulated swing 0.451 to 0.694 V differential over the
        corners and the four bench crystals, ±21 % about its middle, set mostly by rppd's
-       spread (bcs at ff, wcs at ss).
+       spread (bcs at ff, wcs at ss). At the crossings (``doc/crossings.md``) the swing goes
+       below 80 % of the ss recordings with bcs passives and above 120 % of ff_hot's with wcs.
+       Under mismatch the detector's reference current and followers dominate the offset
+       (``doc/agc_design.md``, Matching); the grids bring it to σ 10.2 mV, and own row
+       swing_mismatch read 103.6 to 107.7 % over 16 samples at tt (``signoff sim`` with the
+       growth windows at 5 and 9 µs, punkel_gm extracted).
    * - P5
      - Every transient bench started the loop at full current.
      - serious

@@ -13,7 +13,9 @@ on both the diode and the output side of its mirror, so the drains match and the
 resistance is high. The cascode gates come from replicas of the leg devices, so they track
 process and temperature and keep the stack saturated at the slow corners and 1.08 V. A VDD step
 then moves neither the core's current nor the rest point of XOUT, and the negative resistance
-hardly depends on VDD.
+hardly depends on VDD. What VDD still reaches XOUT through is capacitance: the PMOS cascodes'
+gate overlap and drain junctions make about 40 fF from VDD, and a copy of that capacitance in the
+bias block, mirrored onto XOUT, takes the same current back out.
 
 An amplitude regulation loop keeps the cascodes working while the crystal swings. It senses
 XOUT's peak through a small capacitor and steers part of the bias block's 10 µA away from the
@@ -32,9 +34,9 @@ full current, so start-up and the small-signal −R are those of the unregulated
                   | VBN, VCN, VCP                      punkel_rfb: 1 Mohm rhigh, XIN to XOUT
                   v                                    C1, C2: 8 pF cap_cmim, XIN and XOUT to VSS
                 +--------------------------------------------+
-                | punkel_slicer: XIN, XOUT AC-coupled onto   |--> CLK
-                | an NMOS pair with hysteresis, current-mode |
-                | second stage, inverter                     |
+                | punkel_slicer: XIN against a fifth of XOUT,|--> CLK
+                | AC-coupled onto an NMOS pair with          |
+                | hysteresis, current-mode second stage      |
                 +--------------------------------------------+
 ```
 
@@ -105,7 +107,7 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make sim CORNER=tt RANGE=H` | every transistor bench of that range at that corner (`ss` and `ff` take both slow or both fast corners), with punkel_gm extracted |
-| `make layout` | draws punkel_gm with `layout/punkel_gm.tcl` into `build/layout/punkel_gm.gds` |
+| `make layout` | draws punkel_gm with `layout/punkel_gm.tcl` into `build/layout/punkel_gm.gds`, and extracts it with parallel fingers merged into `build/layout/punkel_gm_merged.spice` (`layout/flatten.py`, `layout/extract.tcl`, `layout/merged.py`) |
 | `make lvs` | the kit's DRC and the match on the drawn core (`signoff run signoff/punkel_core.toml --only drc,lvs`), then our own LU.b and wide-line spacing script |
 | `make pex CORNER=tt` | negr and osc on the extracted core at that corner |
 | `make ripple-phase CORNER=ss_cold` | outside CI: the ripple bench at four ripple delays a crystal, with the worst slot |
@@ -122,7 +124,7 @@ deck on the schematics at a locked corner or at a crossing, for example `headroo
 |---|---|
 | `cells/` | one block a file: `punkel_bias`, `punkel_gm`, `punkel_agc`, `punkel_rfb`, `punkel_slicer` and the top `punkel` |
 | `benches/` | ngspice decks (negr, osc, ibias, ripple, pull, start, stab, noise, loop, and headroom and padneg outside CI), the bench crystal, reference source, presets and corner lookup, `edges.tcl` (the ripple bench's edge comparison), `phasor.tcl` (the pull bench's 20 MHz component), and the scripts that find the regulated swings |
-| `layout/` | `punkel_gm.tcl` (the drawn core), `fix_rhigh.py`, `rules.py` (LU.b and wide-line spacing), `render.py` |
+| `layout/` | `punkel_gm.tcl` (the drawn core), `fix_rhigh.py`, `rules.py` (LU.b and wide-line spacing), `render.py`, the merged extraction (`flatten.py`, `extract.tcl`, `merged.py`) |
 | `signoff/` | the configurations `punkel.toml` and `punkel_core.toml`, the locked limits, `pending` |
-| `tests/` | tests of `edges.tcl`, `phasor.tcl` and `rules.py`, `cases/` (own inputs), `faults/` (planted bugs as patches) |
+| `tests/` | tests of `edges.tcl`, `phasor.tcl`, `rules.py` and `merged.py`, `cases/` (own inputs), `faults/` (planted bugs as patches) |
 | `doc/` | design review, design notes for the core, the loop, the slicer and the layout, the regulated swings, design failures |

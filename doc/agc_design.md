@@ -31,8 +31,22 @@ quasi-static set point (half of IBS kept, the sensed pin driven by an 8 MHz sine
 
 Vref is 1.7 µA through 105 kΩ of rppd (0.18 V). The current is a copy of VBN, so it comes
 from IREF, and the set point spreads with rppd (±10 %, +170 ppm/K) rather than with rhigh. A
-further 100 kΩ of rppd (XRLIFT) raises VB above the bleed diode so that FILT and HREF sit
+further 88 kΩ of rppd (XRLIFT) raises VB above the bleed diode so that FILT and HREF sit
 near 0.4 V, which the PMOS gain pair needs at ss_cold.
+
+The devices whose mismatch moves the set point are built from small units repeated in a grid,
+so that each keeps the W/L and the unit of the device it replaced and only its area grows (see
+Matching below). The copy device is a 3 x 3 grid of 1/2 µm units (W/L 0.5, as the single 1/2 µm
+device it replaced), the PMOS diode and the chain's source are 2 x 2 grids of the 4/4 µm unit,
+each bleed is a 2 x 2 grid of 0.4/10 µm, and each follower is two 2/0.5 µm units in parallel.
+Doubling the followers' width lowers their Vgs by about 20 mV on both sides, and XRLIFT was
+shortened from 100 to 88 kΩ to give it back, so FILT and HREF keep the levels recorded in
+`benches/preset.inc`. In an operating point without mismatch HREF moved by +2.0, +0.5, +4.2,
++0.3 and +5.4 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and Vref by −0.2, +0.7, −0.3, 0
+and −1.0 %. The gain pair's rppd loads are 1 µm wide instead of 0.5 µm.
+
+The figures in this section's first paragraph come from the first cut of the cell, before the
+grids.
 
 We sense XOUT rather than XIN for two reasons. XOUT's peak is what must keep the PMOS source
 and cascode saturated, and sensing XIN closes a fast positive loop. At a fixed crystal
@@ -58,6 +72,52 @@ saturated. The full-current state reaches 0.45 V at ss_cold and 0.51 V at tt, so
 current moves 0.2 % across the VDD range at ss_cold (which shows in the ibias figure). At
 the regulated swing IBS sits near 0.37 to 0.40 V and the sink loses a few percent, which the
 loop takes up.
+
+## Matching
+
+The regulated swing moves with any offset between the two detector sides, the gain pair and
+the steering pair. We measure that offset as a DC threshold: GS is forced by a source and swept,
+and the threshold is GS − VB where the steering pair splits IBS equally (178.3 mV at tt without
+mismatch, against a Vref of 180.8 mV, and 178.6 mV before the change). Its spread over
+fixed-seed mismatch draws, with only one group of devices mismatched at a time and everything
+else nominal, gives the budget below. The draws use the kit's mismatch libraries at tt, 20
+seeds a group, in scratch decks built from the loop bench's own netlist (punkel_gm extracted,
+every other block a schematic).
+
+| devices | role | σ of the threshold, before (mV) | σ, now (mV) |
+|---|---|---|---|
+| bias block (VBN diode, its PMOS source, the GN mirror, the reference diode) | sets the reference current through VBN | 7.4 | 7.5 |
+| XMSB, XMST | VBN copy | 5.4 | 2.2 |
+| XFS, XFR | detector followers | 5.1 | 3.7 |
+| XBS, XBR, XNB | bleeds | 1.9 | 0.7 |
+| XPD, XPT1, XPT2, XPR | PMOS mirror | 1.0 | 0.8 |
+| XA1, XA2, XRK, XRD, XNK | gain stage | 0.9 | 0.8 |
+| XRREF, XRLIFT | reference resistors | 0.3 | 0.3 |
+| XSK, XSD | steering pair | 0.2 | 0.2 |
+| all, seeds 1 to 16 | | 12.8 | 10.2 |
+
+The rppd resistors turned out to match well, and the offset of the gain and steering pairs is
+small after the gain stage. Most of the spread is in the reference current, which reaches Vref
+through the bias block's VBN diode (2/2 µm), its PMOS source and the NMOS mirror from GN, and
+then through the copy in this cell. The copy was a single 1/2 µm device, so its own mismatch
+was as large as the bias block's, and the followers at 2/0.5 µm came next. The bias block's
+share is now the largest and is outside this cell, so the whole spread falls only from 12.8 to
+10.2 mV.
+
+The loop bench reads each sample's swing where the growth, taken from the 80 % and 120 %
+presets in windows at 1 and 3 µs, crosses zero. To find the swing a sample really settles at,
+we ran the loop bench's own netlist with presets at 85, 95 and 105 % and read the growth
+between 5 and 9 µs, after most of the loop's settling. On the cell before the change, the
+nominal circuit settles at 100.9 % of the recorded swing and sample 2 (threshold −12.6 mV) at
+96.8 %, which puts the swing's sensitivity near 0.3 % a mV. The loop bench nevertheless printed
+its lower bound of 80 % for it, because the envelope decayed from the 80 % preset (−0.80/ms).
+The same transient shows at 85 %, where this sample grows at +0.77/ms between 1 and 5 µs and at
++6.24/ms between 5 and 9 µs. FILT starts at the nominal preset, which in such a sample lies
+above its balance point, so the loop first dumps current. The legs' current, XOUT's share of
+the swing and the pin averages then settle together over 5 to 10 µs, and the early windows read
+that transient. A sample with a threshold 12 mV low therefore reads 80 % on the bench while it
+regulates within 5 % of nominal, and only samples within a few mV of nominal are read as they
+settle. The loop bench therefore now opens its windows at 5 and 7 µs.
 
 ## Dynamics
 
@@ -96,7 +156,57 @@ no-swing value, so the loop starts at full current.
 
 ## Results
 
-All figures come from the schematic, in scratch decks under `build/loop/` built from the
+### Matching change, tt
+
+The osc bench at tt was run on the present cell and, for comparison, on the cell before its
+matching change, both in scratch copies of one `signoff sim` osc run at tt (punkel_gm
+extracted, the other cells as they stood then). Growth is read at 90 % of the recorded swing,
+so its small shift says the set point moved by about 1 % (0.26/ms on the 32 MHz crystal, which
+loses 75/ms a volt of preset near its set point).
+
+| figure | before | now |
+|---|---|---|
+| growth, 32, 16, 8, 4 MHz (/ms) | 5.10, 2.88, 2.72, 1.35 | 5.36, 3.14, 2.85, 1.43 |
+| growth, 16 and 4 MHz with C0 = 1 pF (/ms) | 4.65, 2.01 | 5.05, 2.19 |
+| filt_drift_mv, 32, 16, 8, 4 MHz | −6.2, −4.3, −5.8, −4.1 | −4.9, −2.8, −4.5, −2.6 |
+| duty, 32 and 16 MHz (%) | 50.74, 50.50 | 50.79, 50.58 |
+| idd_h, idd_l (µA) | 216.8, 85.2 | 221.9, 86.5 |
+
+The own row swing_mismatch was run as `signoff sim signoff/punkel.toml loop --corner tt
+--samples 16 --at cases=1`, on the present cell with punkel_gm extracted and the other cells as
+they stood in the checkout at the time. The same command on the cell before the matching change
+(and the other cells a few hours older) gave 80 to 117.2 % with six samples outside 85 to
+115 %. The present cell gives the figures below, nominal 106.9 %. Beside each is the sample's
+DC threshold offset from nominal, found as under Matching on the same netlist and seed, so on
+the same draw (σ 8.7 mV over these 16).
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| swing_pct | 94.5 | 80 (bound) | 107.4 | 113.5 | 106.4 | 110.4 | 112.0 | 113.6 |
+| threshold offset (mV) | −5.6 | −16.8 | +6.5 | +12.0 | −3.6 | +6.3 | +8.3 | +14.1 |
+
+| sample | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|
+| swing_pct | 101.7 | 111.5 | 107.5 | 109.3 | 80 (bound) | 95.9 | 108.6 | 112.3 |
+| threshold offset (mV) | −1.6 | +6.2 | +4.3 | +4.5 | −11.3 | −8.0 | +1.5 | +9.6 |
+
+The figure follows the threshold offset, and every sample within −8 and +14 mV reads 94.5 to
+113.6 %. Samples 2 and 13 still print the bench's lower bound, with the envelope decaying from
+the 80 % preset (−1.30 and −0.25/ms). This is the transient described under Matching, and the
+row stays missed. Read in the later windows (presets at 85, 95 and 105 %, growth between 5 and
+9 µs: +7.13, +1.77 and −3.00/ms), sample 13 settles at 98.7 % of the recorded swing. Most of
+these two samples' offset comes from the bias block's share of the budget, which this cell
+cannot reach.
+
+The other rows that the cell bears on were run with `signoff sim` on the same checkout: loop at
+tt gives rise_80 7.45/ms and fall_120 3.63/ms, and at ss_hot 3.01 and 2.17/ms (the lower of
+the two crystals), negr at tt gives 234.2 Ω (H) and 913.1 Ω (L), and start at tt settles in
+24.7 µs.
+
+### Earlier runs
+
+The figures below come from the schematic of the first cut of this cell (single-device copy,
+followers and bleeds), in scratch decks under `build/loop/` built from the
 osc, negr and ibias benches with `cells/punkel_agc.spice` included. The other cells were a
 copy taken before this work started. punkel_gm and punkel_bias have changed since, so these
 figures need a rerun on the current cells. The growth is measured as the osc bench does it, from the
@@ -106,7 +216,7 @@ motional voltage's peak in two windows of two cycles (3 and 8 µs at 32 MHz, 4 a
 Supply current at tt on the regulated swing, from the settle runs below: idd_h is
 177 µA and idd_l is 78 µA (targets 200 and 80 µA, rows 300 and 120).
 
-### Growth about the set point, tt
+#### Growth about the set point, tt
 
 Each run presets the motional current at 80 % or 120 % of the regulated swing (vx of 0.54 V at
 32 MHz and 0.545 V at 8 MHz) and FILT at 0.413 V.
@@ -118,7 +228,7 @@ Each run presets the motional current at 80 % or 120 % of the regulated swing (v
 | 8 MHz | 0.436 | +4.82 |
 | 8 MHz | 0.654 | −2.82 |
 
-### Regulated swing
+#### Regulated swing
 
 Each run starts within a few percent of the set point (vx 0.54, 0.52 and 0.56 V and FILT
 0.413, 0.38 and 0.425 V at tt, ss_cold and ff_hot) and runs 20 µs. The figures are read over
@@ -146,7 +256,7 @@ as the osc bench measures it.
 XOUT's amplitude stays within 0.272 to 0.284 V (±2.2 %) over these twelve cases. ss_hot and
 ff_cold were not run.
 
-### Headroom at ss_cold
+#### Headroom at ss_cold
 
 16 MHz crystal at ss_cold, the last cycle of the 20 µs run above (XOUT from 0.013 to 0.561
 V), from the model's vds and vdss of leg 1:
@@ -159,7 +269,7 @@ V), from the model's vds and vdss of leg 1:
 Both PMOS devices stay saturated over the whole cycle. The NMOS input device and its cascode
 leave saturation at XOUT's trough, which ties XOUT to VSS only.
 
-### Start from half the set point, tt, 32 MHz
+#### Start from half the set point, tt, 32 MHz
 
 The motional current is preset at vx = 0.27 V, half the regulated 0.54 V, and FILT is left at
 its no-swing value, so the loop starts at full current. The run lasts 90 µs. The envelope is
@@ -185,7 +295,7 @@ of the swing than XIN, so the loop starts to cut the current while the envelope 
 87 % and the envelope then settles from below over the next 40 µs. The start bench (from EN)
 was not run with the cell.
 
-### No swing
+#### No swing
 
 With no swing the loop keeps all of IBS, so the small-signal rows barely move. The negr
 figures compare the bench with and without the cell on the same copy of the other cells; the

@@ -34,6 +34,7 @@ The NMOS mirror (2.5 µA a unit) feeds IBP (four units), the DP sink (one unit, 
 | VCN | out | NMOS cascode gate. VSS when EN is low |
 | VCP | out | PMOS cascode gate. VDD when EN is low |
 | VBN | out | slicer bias, gate of a diode-connected `sg13_lv_nmos w=2u l=2u` at 5 µA. VSS when EN is low |
+| XOUT | out | ripple canceller, sinks about 2.3 µA and the VDD-coupled current of the PMOS cascodes. No current when EN is low |
 
 ### How VCN and VCP are made
 
@@ -130,10 +131,50 @@ While the crystal swings only the legs' PMOS source and cascode must stay satura
 
 XOUT runs from −0.012 to 0.527 V at ss_cold and from −0.017 to 0.612 V at ss_hot. At ss_cold the PMOS pair keeps 100 mV over the whole cycle, as the plan asks. At ss_hot the regulated swing is the highest of all corners (rppd's wcs corner raises the set point by about 10 %) and the leg's PMOS cascode touches triode by 9 mV at XOUT's peak, where it also has the highest vdss. At the regulated current the NMOS cascode and the diode-side cascode XPCD sit in triode even at t = 0, because VCN and VCP keep their full-current values while the legs' Vgs shrink. The diode-side cascode in triode moves the mirror's ratio, which the loop takes up, and its drain is not on XOUT.
 
+## Supply rejection at the crystal port
+
+The 20 MHz component that VDD puts on the crystal port (XIN minus XOUT) pulls a crystal near 20 MHz, and the own row ripple_pulling holds that pulling to 100 ps. We traced the path with an `.ac` at 20 MHz on the pull bench's circuit, with punkel_gm as a schematic, the motional arm open and VDD carrying the AC source. Each leg's PMOS cascode had its drain, source and well split by 0 V sources, and XIN and XOUT were held by 1 F to read the current that each branch pushes into them. The port voltage is then the sum of each branch current times its transimpedance to the port, and the sum matched the plain `.ac` at each corner in the table. The loop's hold node FILT was held at the value it takes with the 16 MHz crystal running, which puts the legs at 4 to 10 µA each, near their current in the running oscillator.
+
+Currents into XOUT per volt of VDD at 20 MHz, regulated current:
+
+| corner | PMOS channel (µA) | cascode gate overlap (µA) | cascode drain junctions (µA) | NMOS side (µA) | port (µV) |
+|---|---|---|---|---|---|
+| tt | 0.89 | 3.25 | 1.28 | 0.13 | 177 |
+| ss_cold | 0.97 | 3.35 | 1.42 | 0.20 | 183 |
+| ss_hot | 1.00 | 3.20 | 1.48 | 0.14 | 174 |
+| ff_cold | 0.92 | 3.27 | 1.12 | 0.16 | 182 |
+
+The port column is the 20 MHz amplitude for the bench's 100 mV square. The overlap and junction currents are almost purely capacitive and make about 85 % of the port's ripple. VCP has to follow VDD, since its lag moves each cascode's source and so the source device's drain, so each cascode's gate-drain overlap (about 6.6 fF a leg) couples VDD straight onto XOUT. The drain junctions to the VDD well add 9 to 12 fF. At full current (the `.ac` at rest that the bench prints) the channel current rises to 4.7 to 5.8 µA, mostly in phase with VDD, because the minimum-length cascodes have an intrinsic gain of only 12 to 18, so their source node follows VDD to just 91 to 94 %.
+
+This explains why more capacitance on the gate lines did little. An extra 7.5 pF of cap_cmim from IBP and from VCP to VDD cut VCP's lag at ff_cold from 16 to 7.5 mV but moved the port only from 207 to 199 µV at rest. From the device figures, a longer cascode of the same vdss trades channel current for more overlap and junction and comes out worse, and a separate well for each cascode would tie its junction to a node that follows VDD to 94 %. Neither was tried on the circuit.
+
+### The canceller
+
+Because the coupling is a fixed capacitance of about 40 fF from VDD onto XOUT, we take the same current back out with a copy. In `punkel_bias`, one PMOS unit (DP and VCP, about 2 µA) feeds an NMOS diode CXA (2/0.5 µm), and a 41 fF cap_cmim (5.2 µm square) runs from VDD to CXA. An identical NMOS on XOUT mirrors the diode's current, so it sinks its DC share and the capacitor's current, which is the same size as the cascodes' coupling and opposite in sign. The diode's pole lies between 105 and 175 MHz over the corners, so the copy lags by under 11° at 20 MHz. The diode's small phase lag also turns part of the copy into an in-phase sink, which takes up most of the remaining channel current. The sink works in both ranges, because the cascodes of the legs that are off still sit on VCP and XOUT. With EN low, DP and VCP go to VDD and the canceller carries no current.
+
+The `.ac` with punkel_gm extracted and FILT held gives 20 to 37 µV on the port with the canceller against 157 to 165 µV without, at all five corners (range L at rest, tt and ss_cold: 31 and 27 µV against 167 and 169 µV). The capacitor was sized in transient at ss_cold (extracted): 4.6, 5.2 and 5.8 µm squares left 17.6, 16.1 and 47.3 µV of 20 MHz on the port once the drift terms described below are fitted out.
+
+### Results
+
+`signoff sim signoff/punkel.toml pull` at each corner with the canceller, punkel_gm extracted and every other block a schematic. The columns without the canceller come from the same decks with its five devices taken out by hand, except ss_cold, which is the bench run on the cells before the change.
+
+| corner | edge_20ppm_ps without | edge_20ppm_ps with | v20_uv with | port_rest_db with | 20 MHz component without and with, drift fitted out (µV) |
+|---|---|---|---|---|---|
+| tt | 100.2 | 8.0 | 11.1 | −63.5 | 138 and 12 |
+| ss_cold | 152.7 | 77.2 | 109.6 | −59.7 | 132 and 16 |
+| ss_hot | 76.1 | 54.1 | 88.6 | −59.5 | 148 and 19 |
+| ff_cold | 155.0 | 47.7 | 56.1 | −63.2 | 148 and 8 |
+| ff_hot | 134.6 | 63.4 | 83.7 | −73.6 | 129 and 24 |
+
+On the schematic of punkel_gm the ff_cold figure went from 165.9 to 62.0 ps (the bench's deck with the canceller added by hand). With the canceller, negr at ss_hot gives 179.7 Ω in H and 700.5 Ω in L, stab at ss_hot 70.2° and ibias at ss_cold 0.68 %. The canceller's 2.3 µA off XOUT comes out of the input devices' share. The same negr deck without the canceller gives 181.2 and 724.6 Ω, so it costs 0.8 % of −R in H and 3.3 % in L. osc at tt gives duty from 49.6 to 49.9 %, idd_h 224.2 µA and idd_l 90.6 µA.
+
+At the ss and ff corners the bench's figure is no longer set by the port's 20 MHz component. There the ripple also steps VDD's mean by 50 mV, and in the 2.5 to 3.5 µs window the rippled-minus-clean port still carries a drift of its mean (about 6 mV/µs at ss_cold) and a 16 MHz difference that grows through the window (1.1 to 3.5 mV). Neither is steady over the window, so both leak into `phasor.tcl`'s 20 MHz sum. A least-squares fit over the same window (a scratch script, not part of the project) with a quadratic drift, a 16 MHz tone of quadratic amplitude and the 20 MHz tone gives the last column. The same fit recovers 16.0 µV from a synthetic 16 µV tone under that drift and 16 MHz term, where the plain sum reads 105.8 µV. The bench is unchanged. At ss_cold the fitted component alone would give about 11 ps, and the rest of the 77.2 ps is leakage. The leakage can hide ripple as well: without the canceller at ss_hot the bench read 76.1 ps while the fitted component (148 µV) stands for about 90 ps.
+
 ## Limits
 
 - At ff_hot XOUT rests at 0.380 V, and the input device sits 40 mV below its vdss (the diode-side source 1 mV below). Only the slow corners are held to the saturation rule.
 - At ss_hot, at the regulated swing, the legs' PMOS cascode touches triode by 9 mV at XOUT's peak (table above).
 - In the first cut the output conductance cost more than the 3 % aimed for at the hot corners. An estimate of g/(ωC2)² from Re Y at XOUT (XIN at AC ground, Rfb included) gives 8 Ω in H (4 %) and 22 Ω in L (3 %) at ss_hot, and 29 Ω in H (16 %) and 93 Ω in L (12 %) at ff_hot. The −R figures above already include this loss.
 - The MN and VCP sinks have no cascode. The IBP sink's cascode (now under the loop's steering pair, node IBS) is near the edge of saturation at ss_cold at full current, which raises the ibias figure there (`doc/agc_design.md`). At the crossing ss, −40 °C with bcs passives, ibias reads 0.93 % against the 1 % limit.
+- The ripple canceller is matched to the cascodes' overlap and junction capacitance of the schematic and the extracted core. A change to the PMOS cascodes or their wiring needs XCX sized again from the pull bench at ss_cold. It was checked at the five corners, not under mismatch.
 - The cascode gate lines VCN and VCP each leave the divider at a node with 0.05 to 0.15 MΩ of source resistance. A mismatch of the P and N currents feeding MN or MP moves the split directly, so mismatch runs should check it.

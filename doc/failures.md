@@ -173,7 +173,28 @@ the mean step) while the rising edges move by 10 to 40 ps, and that the move bui
 and so saw only the start of it. At the regulated swing the slicer's DEC node slews at 1.3 to
 1.4 V/ns on the 16 MHz crystal at ss_hot, below the plan's 2.5 V/ns, and VCN carries 110 to
 150 mV peak to peak in range H. Neither alone explains a one-sided move of this size, and the
-cause is not found yet. The row stands in `signoff/pending`.
+cause was not found in that session.
+
+A second attempt found it with scratch decks built from the bench's own ss_hot and ff_cold runs,
+the 16 MHz crystal, and a plain 50 mV supply step in place of the ripple (which gave the same
+172 ps). The loop's reference side follows VDD at once (HREF moves 4 mV for a 60 mV step with
+FILT held, through the follower and the chain current), while the detector's gate reaches VB only
+through its 1.5 Mohm bias resistor. For about a microsecond the legs' current therefore jumps
+(the diode node lagged VDD by 8 mV), and the core's fundamental current differs from what the
+crystal's loss needs. XOUT's phase against XIN moved by 1.5 degrees and the pin averages parted
+by 7 mV, since they meet only through the 1 Mohm feedback resistor, while XIN (which carries the
+motional current) moved a quarter as much, through C0. The slicer, comparing XIN with all of
+XOUT, took both moves. Holding FILT fixed made it worse (360 ps), matching the reference's RC in
+front of its follower helped (108 ps), a 100 kohm feedback resistor helped little (142 ps), and a
+1.5 MHz slicer high-pass alone gave 113 ps. The fix is in the slicer: it compares XIN with a
+fifth of XOUT (cancelling the C0 share) through a 1.5 MHz high-pass, and the same step moves the
+edges by 18 ps (ss_hot, 16 MHz) and 21 ps (ff_cold). What was left at 32 MHz and ss_cold was the
+slicer's own delay (2.0 ns from the input crossing) moving with the ripple, mostly where DEC
+crosses the VDD-referenced buffer threshold, so DEC's stage was made twice as strong. The
+ripple bench gave 67 ps (32 MHz, ss_cold) before that change and 58 ps in a scratch deck after
+it. Doubling the range H tail as well gave 43 ps on the 32 MHz crystal but 71 ps on the 16 MHz
+one, where the stronger DEC stage alone gave 39 ps, so only the DEC stage was kept. Each such
+figure is one ripple phase, and the edge moves by tens of ps from phase to phase.
 
 ## The regulated swing doubled the pulling of a 20 MHz crystal
 
@@ -183,7 +204,20 @@ but it also cut the 20 MHz crystal's swing from 1.29 V to 0.58 V, so the figure 
 670 ps to 157 ps (ss_cold), and 100.9 ps at tt, 158.2 ps at ff_cold, against the own row's
 100 ps. The `.ac` figure at rest is of the same size (111 to 141 ps), so the remaining path is the
 at-rest one: the PMOS cascodes' drain junctions sit in the VDD well and couple VDD straight onto
-XOUT. A separate well for each leg's cascode, tied to its source, is the next step to try.
+XOUT. A separate well for each leg's cascode, tied to its source, was named as the next step.
+
+The second attempt split each cascode's drain, source and well with 0 V sources in `.ac` runs of
+the schematic core at 20 MHz, with FILT held at its regulated value. About 40 fF of fixed
+capacitance from VDD onto XOUT makes 85 % of the port ripple: each cascode's gate-drain overlap
+(VCP must follow VDD) and its drain junction to the VDD well. More capacitance on IBP or VCP moved
+the port by under 0.5 dB, and a separate well would have left the overlap. A canceller in
+`punkel_bias` (41 fF of MIM from VDD into a quiet 2 µA NMOS diode, mirrored 1:1 onto XOUT) cut
+the port's 20 MHz component from 129 to 148 µV to 8 to 24 µV, and the row from 155.0 to 47.7 ps
+at ff_cold and from 152.7 to 77.2 ps at ss_cold (punkel_gm extracted). At the ss and ff corners
+the bench's rippled-minus-clean port still drifts after the 50 mV mean step and carries a growing
+16 MHz difference, which `benches/phasor.tcl` adds into its 20 MHz sum. A scratch fit that
+removes both read about 16 µV (11 ps) at ss_cold, so most of the 77 ps left is the bench's and
+not the circuit's. The bench keeps its plain sum for now, which errs on either side.
 
 ## The detector's offset moves the regulated swing under mismatch
 
@@ -191,8 +225,18 @@ The own row swing_mismatch reads, for 16 fixed-seed mismatch samples at tt, wher
 zero between the 80 % and 120 % presets on the 32 MHz crystal. Three samples fell below 85 %, the
 worst at 72.4 % (sample 13), and the highest was 111.5 %. A swing error of a quarter is about
 70 mV at the detector, far more than the few mV of offset expected of the 2/0.5 µm followers, so
-the gain pair, the rppd reference and the bleeds need a mismatch budget of their own. The row
-stands in `signoff/pending`.
+the gain pair, the rppd reference and the bleeds need a mismatch budget of their own.
+
+In the second attempt a DC threshold budget (GS forced and swept until the steering pair splits
+IBS equally, one group of devices mismatched at a time, 20 seeds each) put most of the offset
+(σ 12.8 mV, about 0.3 % of swing a mV) in the reference current: the single 1/2 µm VBN copy
+(5.4 mV) and the bias block's VBN path (7.4 mV), then the 2/0.5 µm followers (5.1 mV). The copy,
+the PMOS mirror, the bleeds and the followers became grids of their old units (σ 10.2 mV), which
+left two samples outside. Those two were the bench's: FILT starts at the nominal preset, which
+lies above such a sample's balance point, so the loop first dumps current, and the legs' current
+and pin averages settle over 5 to 10 µs, which the 1 and 3 µs growth windows read. Read between 5
+and 9 µs, sample 13 settles at 98.7 % while the bench had printed its 80 % bound. The loop bench
+now opens its windows at 5 and 7 µs.
 
 ## The circuit fault stopped reaching the simulated core
 
@@ -221,3 +265,13 @@ Giving the mirror's cascode gate GC its own diode branch (so that IREF sits one 
 took a whole unit of current, which raised the ibias figure at ss_cold from 0.78 to 0.84 %,
 because both drains of that branch follow VDD. A quarter unit charged GC's 2 pF too slowly and
 delayed start-up by 3.7 µs. Half a unit with 0.6 pF on GC gave 0.755 % and about 1.3 µs.
+
+## The pin averages drifted past their own row after the slicer and loop changes
+
+The whole `signoff run` of 2026-12-26 after the slicer's new input coupling, the XOUT canceller
+and the loop's matching grids read 21.0 mV of drift in XOUT's cycle average over osc's last 2 µs
+on the 32 MHz crystal at ss_cold, against the own row pin_settling's 20 mV (15.8 mV on the 16 MHz
+crystal). The pins start the bench at their rest point and fall to their oscillating averages
+through the 1 Mohm feedback resistor. Which of the three changes added the last few mV was not
+isolated. Presetting the pin averages with the crystal and FILT, as
+recorded swings are, is the next step. The row stands in `signoff/pending`.

@@ -88,6 +88,19 @@ largest coupling on XOUT is to the source nodes SN1 to SN4 (3.5 fF each), from t
 crosses the cascode's drain fingers. The schematic's wire load estimates were removed from
 `cells/punkel_gm.spice` when the layout came in, since the extraction replaces them.
 
+## The benches' netlist
+
+`signoff/punkel.toml` gives punkel_gm its own extraction (`extracted`), which `make layout` writes
+to `build/layout/punkel_gm_merged.spice`. `layout/flatten.py` flattens the GDS (Magic finds the
+rhigh only in a flat cell), `layout/extract.tcl` extracts it as signoff does but with
+`ext2spice merge aggressive`, and `layout/merged.py` gives the subcircuit the schematic's ports and
+drops the 24 capacitors of four floating metal pieces. Merged, the 161 devices become 56 (the ten
+fingers of a leg source are one device with `m=10`), and a transient of the ripple bench ran in
+23.5 s against 39.6 s on signoff's extraction and 25.7 s on the schematic (ss_hot, 0.6 µs, the three run side by side). The
+kit divides each device's mismatch by the square root of `m`, so the statistics stay those of
+separate fingers. `signoff run` checks that the netlist matches the schematic before it is used.
+`signoff/punkel_core.toml` keeps signoff's own extraction for the drawn core's sign-off.
+
 ## Our own layout rules
 
 `layout/rules.py` reads the GDS and prints the smallest margin of LU.b and of the wide-line

@@ -1,13 +1,16 @@
 # Slicer design notes
 
 The slicer `punkel_slicer` turns the crystal pin voltages into the rail-to-rail clock CLK. XIN and
-XOUT reach a small NMOS pair through 0.3 pF cap_cmim capacitors, so the pair runs on its own
+a fifth of XOUT reach a small NMOS pair through cap_cmim capacitors, so the pair runs on its own
 common mode and never sees the pins' DC level or its 150 to 230 mV fall while the crystal swings.
 The pair drives a PMOS latch load, which gives the hysteresis and a regenerative decision. A
 current-mode second stage turns the latch state into a full-swing node DEC, and two inverters
 drive CLK. CLK is high while XOUT is above XIN.
 
-This is a first cut on schematic. Wire loads are estimates (`Cw` elements) and nothing is drawn.
+The cell is a schematic. Wire loads are estimates (`Cw` elements) and nothing is drawn. The
+figures in the tables below come from the first cut, which coupled XIN and XOUT alike through 0.3
+pF with 1.5 Mohm bias resistors and ran half the second-stage current. They
+were not rerun for the present cut, whose figures are those of the benches (README, results).
 
 ## Ports
 
@@ -24,13 +27,27 @@ This is a first cut on schematic. Wire loads are estimates (`Cw` elements) and n
 
 ### Input coupling and common mode
 
-Each pin drives its pair gate through a 14 x 14 um cap_cmim (0.3 pF, its MINUS terminal on the pin).
-A 1.5 Mohm rhigh resistor (0.5 x 500 um) ties each gate to the common-mode node CM, which puts
-the high-pass corner near 0.34 MHz, twelve times below the lowest crystal. The long resistor
-adds about 20 fF to each gate, so the gates see about 92 % of the pin swing. Both inputs see the
-same high-pass, so its phase lead (about 5 degrees at 4 MHz) moves both crossings alike and the
-duty cycle does not change. Note that the edge therefore comes out a little earlier against the
-pin crossing in range L (see the delay figures below).
+XIN drives its pair gate GIN through a 14 x 14 um cap_cmim (0.3 pF, its MINUS terminal on the
+pin). XOUT drives the other gate GOUT through 0.06 pF, and 0.24 pF from GOUT to VSS makes up the
+same 0.3 pF, so the pair sees XIN against a fifth of XOUT with both gates on equal capacitance. A
+330 kohm rhigh resistor (0.5 x 110 um) ties each gate to the common-mode node CM, which puts the
+high-pass corner near 1.5 MHz. Both inputs see the same high-pass, so its phase lead (about 20
+degrees at 4 MHz, 5 degrees at 16 MHz) moves both crossings alike and the duty cycle does not
+change. The edge therefore comes out earlier against the pin crossing in range L.
+
+The weighting comes from the supply. When VDD steps (the one-sided ripple at the ss and ff
+corners steps the supply's mean by 50 mV), the loop's reference moves a little, the legs'
+current jumps, and for the next microseconds the core delivers a different fundamental current
+than the crystal's loss needs. XOUT's phase against XIN then moves by about 1.5 degrees (260 ps
+at 16 MHz), while XIN, which carries the motional current into its load capacitor, moves only by
+the share that C0 couples over from XOUT (about a quarter with the 3 pF bench crystals, and in
+the opposite direction). The pins' averages also part by several mV for a few microseconds,
+because they meet only through the 1 Mohm feedback resistor. A slicer that compared XIN with all
+of XOUT moved its falling edges by up to 172 ps after a 50 mV step (16 MHz crystal, ss_hot);
+comparing XIN with a fifth of XOUT cancels the C0 share and the faster high-pass sheds the
+average's move, and the same step moves the edges by 18 ps (runs listed under Supply ripple).
+With a crystal of smaller C0 the cancellation is partial and the edge follows XIN's own, smaller,
+move.
 
 CM comes from a replica: 1.25 uA, mirrored from VBN through a PMOS mirror, flows through a
 diode-connected copy of the pair device and a 200 kohm rhigh to VSS. CM is then the replica's Vgs
@@ -154,8 +171,10 @@ idle current in the ibias testbench comes from a transient that starts the latch
 state (DA high, set by `.ic`). In the ibias run on the schematic at tt it reads 15.1 uA in
 range H and 4.0 uA in range L, with DA 0.45 V and 0.35 V above DB.
 
-The bias resistor alone accounts for about 0.57 uS at tt (1.5 Mohm seen through the coupling
-divider squared), so the pair's Miller term is only a small remainder. The capacitance is the
+The bias resistor alone accounted for about 0.57 uS at tt (1.5 Mohm seen through the coupling
+divider squared), so the pair's Miller term is only a small remainder. With 330 kohm it is about
+3 uS on XIN, which costs about 1 ohm of -R at 32 MHz and 12 ohm at 8 MHz, and a twenty-fifth of
+that on XOUT. The capacitance is the
 coupling capacitor in series with the gate node.
 
 ### Supply ripple
