@@ -102,8 +102,10 @@ added D1 to D11 and P1 to P7.
      - Short windows (0.55 µs of edges), one ripple delay a crystal, and ``minutes`` set
        above each bench's measured time.
      - ``.ci/run`` in a clean clone took 30 minutes with eight jobs on 2026-12-25, and a
-       whole ``signoff run`` with six jobs 29 minutes. The ripple bench at one corner takes 17
-       to 25 minutes of it.
+       whole ``signoff run`` with six jobs 29 minutes. With the regulation loop, its mismatch
+       row and the drawn core the ``.ci/run`` of commit 961e12e took 31.5 minutes and 235
+       CPU-minutes on 8 cores, over the aims; the osc bench (26 runs) and the loop bench's 16
+       samples take 80 and 94 of the run minutes, and the ripple bench about 6.5 minutes a corner.
    * - R10
      - -R was budgeted at nominal MIM, not at the wcs corner.
      - minor
@@ -198,21 +200,22 @@ added D1 to D11 and P1 to P7.
      - The output noise is referred to XIN through the gain from XIN to XOUT, and the printed
        note names XIN.
      - stretch row noise at every corner: 2.3 to 3.4 nV/√Hz before the regulation loop.
-       The ``.ci/run``: 2.26 to 3.36 nV/√Hz, met.
+       The ``.ci/run`` of commit 961e12e: 2.29 to 3.39 nV/√Hz, met.
    * - D6
      - Duty was judged at C0 = 3 pF only, where −R is lowest.
      - serious
      - The regulation, and the osc bench's small_c0 case: the 16 and 4 MHz crystals with
        C0 = 1 pF.
-     - own row duty_small_c0 at every corner. The ``.ci/run``: 49.5 to 51.0 %.
+     - own row duty_small_c0 at every corner. The ``.ci/run`` of commit 961e12e: 49.7 to 50.1 %.
    * - D7
      - No bench lowered EN while the crystal rang.
      - minor
      - A restart case in the start bench: EN low from 1 to 4 µs on the ringing 32 MHz crystal.
      - start prints ``restart_clk_max_pct`` (CLK while EN is low), ``restart_growth`` and
-       ``restart_overshoot_pct``. The ``.ci/run``: CLK stays below 0.001 % of VDD while EN is
-       low; after EN rises XOUT reaches 0.87 to 1.09 V before the loop takes it back, and the
-       growth 8 µs later is −4.0 to 10.6 /ms. The millisecond record is the model's.
+       ``restart_overshoot_pct``. The ``.ci/run`` of commit 961e12e: CLK stays below 0.001 %
+       of VDD while EN is low; after EN rises XOUT reaches 0.85 to 1.06 V before the loop takes
+       it back, and the growth 8 µs later is −4.4 to 11.2 /ms. The millisecond record is the
+       model's.
    * - D8
      - ``edges.tcl`` failed on an edge-count mismatch whenever an edge crossed a window end.
      - minor
@@ -235,8 +238,8 @@ added D1 to D11 and P1 to P7.
      - The unit currents are as built; the regulated swing leaves the cascode gates a smaller
        swing to couple.
      - osc prints ``vcn_mean``, ``vcn_pp_mv``, ``vcp_mean`` and ``vcp_pp_mv`` at every
-       corner. The ``.ci/run``: VCN 0.347 to 0.703 V with 107 to 155 mV peak to
-       peak in range H and 40 to 63 mV in range L; VCP 2 to 3 mV.
+       corner. The ``.ci/run`` of commit 961e12e: VCN 0.346 to 0.703 V with 45 to 167 mV peak
+       to peak over both ranges; VCP 2.7 to 3.9 mV.
    * - D11
      - The 1 pF pad is an estimate with no ESD diodes, and the drive level is on no line.
      - minor
@@ -258,8 +261,9 @@ added D1 to D11 and P1 to P7.
      - serious
      - punkel_agc steers the bias block's IBP sink only; replicas and slicer bias stay on the
        unregulated mirror.
-     - osc prints VCN, VCP and the slicer tail at the regulated swing at every corner. The ``.ci/run``: VCN and VCP as in D10;
-       the slicer's tail keeps at least 125 mV (ff_hot, range H).
+     - osc prints VCN, VCP and the slicer tail at the regulated swing at every corner. The
+       ``.ci/run`` of commit 961e12e: VCN and VCP as in D10; the slicer's tail keeps at least
+       126 mV (range H).
    * - P3
      - A slow attack lets an overdriven crystal overshoot the set point by 65 to 80 %.
      - serious
@@ -281,7 +285,8 @@ added D1 to D11 and P1 to P7.
        Under mismatch the detector's reference current and followers dominate the offset
        (``doc/agc_design.md``, Matching); the grids bring it to σ 10.2 mV, and own row
        swing_mismatch read 103.6 to 107.7 % over 16 samples at tt (``signoff sim`` with the
-       growth windows at 5 and 9 µs, punkel_gm extracted).
+       growth windows at 5 and 9 µs, punkel_gm extracted), and 102.7 to 107.8 % in the
+       ``.ci/run`` of commit 961e12e (windows at 5 and 7 µs).
    * - P5
      - Every transient bench started the loop at full current.
      - serious
@@ -289,15 +294,16 @@ added D1 to D11 and P1 to P7.
        ripple, pull and loop; each prints FILT's drift.
      - osc prints ``filt_t0_err_mv`` and ``filt_drift_mv``; own rows loop_from_below and
        loop_from_above show growth of opposite signs from 80 % and 120 % of the regulated
-       swing at every corner. The ``.ci/run``: FILT starts at its preset and drifts by −3.0 to −10.7 mV
-       over the osc runs.
+       swing at every corner. The ``.ci/run`` of commit 961e12e: FILT starts at its preset and
+       drifts by −9.5 to +0.3 mV over the osc runs.
    * - P6
      - The top crystal of each range settles barely above the set point, so the loop keeps
        most of the current there.
      - minor
      - Targets 200 µA (H) and 80 µA (L).
-     - idd_h and idd_l at the regulated swing. The ``.ci/run``: idd_h 220 µA and idd_l 86.8 µA at tt, with the legs at 50 µA each
-       at rest.
+     - idd_h and idd_l at the regulated swing. The ``.ci/run`` of commit 961e12e: idd_h 249 µA
+       and idd_l 95.2 µA at tt (the slicer's stronger second stage and the XOUT canceller
+       added to the 220 and 86.8 µA before), with the legs at 50 µA each at rest.
    * - P7
      - The model had no state for the pin averages and no stated initial swing.
      - minor

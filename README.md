@@ -52,45 +52,46 @@ full current, so start-up and the small-signal −R are those of the unregulated
 ## Results
 
 The figures below come from the `signoff run signoff/punkel.toml` that `.ci/run` made in a clean
-clone on 2026-12-26, with punkel_gm drawn and extracted (capacitance only) and every other block
-as a schematic, over the five corners and 16 fixed-seed mismatch samples at tt. The worst figure
-and its corner are given. The limits are the specification's, locked in
-`signoff/punkel.limits.toml`; the rows after the stretch rows are our own. `signoff/pending`
-lists what is not met or not built, with its reason.
+clone of commit 961e12e on 2026-12-26, with punkel_gm drawn and extracted (capacitance only,
+parallel fingers merged, `doc/layout.md`) and every other block as a schematic, over the five
+corners and 16 fixed-seed mismatch samples at tt. The worst figure and its corner are given.
+The limits are the specification's, locked in `signoff/punkel.limits.toml`; the rows after the
+stretch rows are our own. `signoff/pending` lists what is not met or not built, with its reason.
 
-| row | limit | worst, punkel_gm extracted | at | schematic | status |
-|---|---|---|---|---|---|
-| negative resistance, H, 32 MHz, C0 = 3 pF | ≥ 120 Ω | 181.4 Ω | ss_hot | 182.2 Ω | met |
-| negative resistance, L, 8 MHz, C0 = 3 pF | ≥ 450 Ω | 727.9 Ω | ss_hot | 732.1 Ω | met |
-| core bias current change, 1.08 to 1.32 V | ≤ 1 % | 0.68 % | ss_cold | | met |
-| edge move under 100 mV, 20 MHz VDD ripple, H | ≤ 100 ps | 141.8 ps (16 MHz) | ss_hot | | missed |
-| duty cycle, 4, 8, 16, 32 MHz | 45 to 55 % | 51.5 % | ss_cold | | met |
-| duty cycle under mismatch, 16 samples | 45 to 55 % | 48.6 to 51.6 % | tt | | met |
-| supply current, H, 32 MHz, oscillating | ≤ 300 µA | 220 µA | tt | | met |
-| supply current, L, 8 MHz, oscillating | ≤ 120 µA | 86.8 µA | tt | | met |
-| model agreement on −R at 32 MHz | ≤ 10 % | not built | | | pending |
-| input-referred noise at 32 MHz, at XIN (stretch, .noise estimate) | ≤ 10 nV/√Hz | 3.36 nV/√Hz | ff_hot | | met |
-| edge move under ripple (stretch) | ≤ 30 ps | 141.8 ps | ss_hot | | missed |
-| envelope growth from 90 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.30/ms (8 MHz) | ss_hot | | met |
-| envelope growth in the ripple bench | ≥ 0.1/ms | 1.48/ms | ss_hot | | met |
-| start-up: pin averages within 5 mV after EN rises | ≤ 50 µs | 38.9 µs | ss_cold | | met |
-| phase margin of the self-bias loop | ≥ 45° | 69.0° | ss_hot | | met |
-| edge swing of a 20 MHz crystal 20 ppm from the ripple, oscillating | ≤ 100 ps | 158.2 ps | ff_cold | | missed |
-| pin average drift over the last 2 µs before duty is read | ≤ 20 mV | 11.8 mV (16 MHz) | ss_cold | | met |
-| duty cycle, 16 and 4 MHz with C0 = 1 pF | 45 to 55 % | 51.0 % | ss_cold | | met |
-| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.14/ms | ss_hot | | met |
-| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.21/ms | ss_hot | | met |
-| regulated swing under mismatch, 16 samples, 32 MHz | 85 to 115 % | below 80 % (4 samples), up to 117 % | tt | | missed |
+| row | limit | worst, punkel_gm extracted | at | status |
+|---|---|---|---|---|
+| negative resistance, H, 32 MHz, C0 = 3 pF | ≥ 120 Ω | 178.4 Ω | ss_hot | met |
+| negative resistance, L, 8 MHz, C0 = 3 pF | ≥ 450 Ω | 698.2 Ω | ss_hot | met |
+| core bias current change, 1.08 to 1.32 V | ≤ 1 % | 0.68 % | ss_cold | met |
+| edge move under 100 mV, 20 MHz VDD ripple, H | ≤ 100 ps | 63.9 ps (16 MHz) | ss_cold | met |
+| duty cycle, 4, 8, 16, 32 MHz | 45 to 55 % | 49.4 % | ff_hot | met |
+| duty cycle under mismatch, 16 samples | 45 to 55 % | 47.6 to 53.4 % | tt | met |
+| supply current, H, 32 MHz, oscillating | ≤ 300 µA | 249 µA | tt | met |
+| supply current, L, 8 MHz, oscillating | ≤ 120 µA | 95.2 µA | tt | met |
+| model agreement on −R at 32 MHz | ≤ 10 % | not built | | pending |
+| input-referred noise at 32 MHz, at XIN (stretch, .noise estimate) | ≤ 10 nV/√Hz | 3.39 nV/√Hz | ff_hot | met |
+| edge move under ripple (stretch) | ≤ 30 ps | 63.9 ps | ss_cold | missed |
+| envelope growth from 90 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.17/ms (8 MHz) | ff_hot | met |
+| envelope growth in the ripple bench | ≥ 0.1/ms | 1.12/ms | ss_cold | met |
+| start-up: pin averages within 5 mV after EN rises | ≤ 50 µs | 39.9 µs | ss_cold | met |
+| phase margin of the self-bias loop | ≥ 45° | 70.1° | ss_hot | met |
+| edge swing of a 20 MHz crystal 20 ppm from the ripple, oscillating | ≤ 100 ps | 110.3 ps | ss_cold | missed |
+| pin average drift over the last 2 µs before duty is read | ≤ 20 mV | 21.0 mV (32 MHz) | ss_cold | missed |
+| duty cycle, 16 and 4 MHz with C0 = 1 pF | 45 to 55 % | 49.7 % | ff_hot | met |
+| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.51/ms | ss_hot | met |
+| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.76/ms | ss_hot | met |
+| regulated swing under mismatch, 16 samples, 32 MHz | 85 to 115 % | 102.7 to 107.8 % | tt | met |
 
-The schematic column of −R is `signoff sim` with `--schematic` (punkel_gm without its wire
-loads). The drawn core alone (`signoff run signoff/punkel_core.toml`) holds DRC, LVS and
-negr_h at every corner; its layout fault is caught. The supply current at rest, with no swing,
-is 244 µA in range H and 94 µA in range L for the core with its bias and reference, plus 15 and
-4 µA for the slicer (ibias, tt). Every transient bench presets
-each crystal at 90 % of its own regulated swing and the loop's filter node at its regulated value
-(`doc/settled_amplitude.md`). Before the loop the same supply rows read 211 µA and 77.8 µA with
-the crystals clipping at 0.66 V (32 MHz) and 0.67 V (8 MHz) differential at tt; now the swings are
-0.54 and 0.53 V.
+The drawn core alone (`signoff run signoff/punkel_core.toml`, on signoff's own extraction) holds
+DRC, LVS and negr_h at every corner; its layout fault is caught. The supply current at rest, with
+no swing, is 246 µA in range H and 96 µA in range L for the core with its bias and reference, plus
+15 and 4 µA for the slicer (ibias, tt). Every transient bench presets each crystal at 90 % of its
+own regulated swing and the loop's filter node at its regulated value
+(`doc/settled_amplitude.md`); the regulated swings there were recorded before this cut's loop and
+slicer changes, and the loop bench now reads the nominal swing at 105 % of them at tt. At tt the
+32 MHz crystal swings 0.50 V peak to peak on XIN and 0.55 V on XOUT. The ripple phase sweep and
+the crossings are outside CI (`doc/crossings.md`, design review D2). That `.ci/run` took 31.5
+minutes on 8 cores and 235 CPU-minutes, over the 30-minute and 200 CPU-minute aims.
 
 The drawn core is shown below (`doc/layout.md`).
 
