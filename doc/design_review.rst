@@ -104,8 +104,9 @@ added D1 to D11 and P1 to P7.
      - ``.ci/run`` in a clean clone took 30 minutes with eight jobs on 2026-12-25, and a
        whole ``signoff run`` with six jobs 29 minutes. With the regulation loop, its mismatch
        row and the drawn core the ``.ci/run`` of commit 961e12e took 31.5 minutes and 235
-       CPU-minutes on 8 cores, over the aims; the osc bench (26 runs) and the loop bench's 16
-       samples take 80 and 94 of the run minutes, and the ripple bench about 6.5 minutes a corner.
+       CPU-minutes on 8 cores, over the aims; the osc bench (26 runs) and the loop bench (21 runs,
+       16 of them samples) take 80 and 94 of the run minutes, and the ripple bench about 6.5
+       minutes a corner.
    * - R10
      - -R was budgeted at nominal MIM, not at the wcs corner.
      - minor
