@@ -8,7 +8,6 @@ schematic's ports in the schematic's order, and capacitors on nets that touch no
 terminal (floating metal) are dropped, since ngspice cannot solve such a net's operating point.
 """
 import sys
-from collections import Counter
 
 PORTS = "VDD VSS XIN XOUT IBP VCN VCP EN RANGE"
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rhigh": 3, "cap_cmim": 2}
@@ -21,40 +20,45 @@ def device_terminals(fields):
     raise SystemExit(f"merged: unknown device line: {' '.join(fields)}")
 
 
-def convert(lines):
-    body = []
-    header = False
-    for line in lines:
+def split_header(lines):
+    """The extraction's port names and the lines after its .subckt header."""
+    for index, line in enumerate(lines):
         if line.startswith(".subckt punkel_gm"):
-            header = True
-            continue
-        if header and line.startswith("+"):
-            continue
-        header = False
-        body.append(line)
-    if not any(line.startswith(".ends") for line in body):
-        raise SystemExit("merged: no subcircuit punkel_gm in the extraction")
+            ports = line.split()[2:]
+            index += 1
+            while index < len(lines) and lines[index].startswith("+"):
+                ports += lines[index].split()[1:]
+                index += 1
+            return ports, lines[index:]
+    raise SystemExit("merged: no subcircuit punkel_gm in the extraction")
 
-    used = Counter()
+
+def convert(lines):
+    extracted_ports, body = split_header(lines)
+    ports = PORTS.split()
+    missing = [port for port in ports if port not in extracted_ports]
+    if missing:
+        raise SystemExit(f"merged: the extraction has no port {' '.join(missing)}")
+
+    used = set(ports)
     for line in body:
         fields = line.split()
         if fields and fields[0][0] in "Xx":
             used.update(device_terminals(fields))
-    ports = set(PORTS.split())
 
     out = [f".subckt punkel_gm {PORTS}"]
     dropped = 0
     for line in body:
         fields = line.split()
-        if fields and fields[0][0] in "Cc":
-            if any(net not in used and net not in ports for net in fields[1:3]):
-                dropped += 1
-                continue
-        if fields and fields[0][0] in "Xx" and "cap_cmim" in fields:
+        if fields and fields[0][0] in "Cc" and not set(fields[1:3]) <= used:
+            dropped += 1
+            continue
+        if fields and "cap_cmim" in fields:
             # Magic writes the MIM's width twice
-            seen = set()
-            fields = [f for f in fields if not (f.startswith("w=") and f in seen or seen.add(f))]
-            line = " ".join(fields)
+            widths = [field for field in fields if field.startswith("w=")]
+            if len(widths) > 1:
+                fields.remove(widths[0])
+                line = " ".join(fields)
         out.append(line)
     return out, dropped
 

@@ -69,7 +69,11 @@ test no-subcircuit {a netlist without punkel_gm fails} -body {
 } -result 1
 
 test unknown-device {a device line of an unknown model fails} -body {
-    lindex [merged [write_case unknown.spice ".subckt punkel_gm VDD VSS\nX0 A B C D nokit_nmos w=1u l=1u\n.ends"]] 0
+    lindex [merged [write_case unknown.spice ".subckt punkel_gm VDD VSS XIN XOUT IBP VCN VCP EN RANGE\nX0 A B C D nokit_nmos w=1u l=1u\n.ends"]] 0
+} -result 1
+
+test missing-port {an extraction that lost a port label fails} -body {
+    lindex [merged [write_case noport.spice ".subckt punkel_gm VDD VSS XIN IBP VCN VCP EN RANGE\nX0 VDD XIN VSS VSS sg13_lv_nmos w=1u l=1u\n.ends"]] 0
 } -result 1
 
 file delete -force $scratch

@@ -19,7 +19,7 @@ bias block, mirrored onto XOUT, takes the same current back out.
 
 An amplitude regulation loop keeps the cascodes working while the crystal swings. It senses
 XOUT's peak through a small capacitor and steers part of the bias block's 10 µA away from the
-legs' mirror, so every crystal settles near 0.28 V a pin with the legs' PMOS source and cascode
+legs' mirror, so every crystal settles near 0.25 to 0.28 V a pin (osc bench, CI run below) with the legs' PMOS source and cascode
 saturated over the cycle, instead of clipping at both rails. With no swing the loop asks for the
 full current, so start-up and the small-signal −R are those of the unregulated core.
 
@@ -43,7 +43,7 @@ full current, so start-up and the small-signal −R are those of the unregulated
 | pin | function |
 |---|---|
 | VDD, VSS | 1.08 to 1.32 V supply, shared with the CPU's logic |
-| XIN, XOUT | crystal pins, resting at the input device's Vgs (0.38 to 0.54 V over the corners); pulled to VSS when EN is low |
+| XIN, XOUT | crystal pins, resting at the input device's Vgs (0.38 to 0.54 V over the corners, negr operating points on the schematic in `doc/core_design.md`); pulled to VSS when EN is low |
 | IREF | 10 µA pushed into the pin from VDD; the pin sits one Vgs up (0.22 to 0.41 V); high impedance when EN is low |
 | EN | static; high runs the oscillator, low leaves leakage only and holds CLK low |
 | RANGE | static; low selects L (one leg), high selects H (four legs) |

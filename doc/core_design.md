@@ -129,6 +129,8 @@ While the crystal swings only the legs' PMOS source and cascode must stay satura
 | XPD diode-side source | 270 | 256 | 164 | 166 |
 | XPCD diode-side cascode | −28 | −9 | −91 | −98 |
 
+A later check on the present cells (the osc bench's ss_cold and ss_hot decks of the CI run of commit 961e12e, punkel_gm extracted, with SP1 and SN1 saved, 32 and 16 MHz crystals over the three cycles where duty is read) found XOUT's peak higher than below: 0.605 and 0.571 V at ss_cold, 0.670 and 0.636 V at ss_hot. The source device then keeps at least 0.279 V (ss_cold) and 0.246 V (ss_hot) of Vsd, the cascode at least 0.191 V and 0.154 V, and the input device falls to 8 to 64 mV of Vds at XOUT's trough. Against the at-rest vdss of the table above (0.181 V for the cascode at ss_hot) the cascode is in triode at XOUT's peak at ss_hot; its vdss at the regulated current was not probed. The paragraph below is from the first cut of the loop.
+
 XOUT runs from −0.012 to 0.527 V at ss_cold and from −0.017 to 0.612 V at ss_hot. At ss_cold the PMOS pair keeps 100 mV over the whole cycle, as the plan asks. At ss_hot the regulated swing is the highest of all corners (rppd's wcs corner raises the set point by about 10 %) and the leg's PMOS cascode touches triode by 9 mV at XOUT's peak, where it also has the highest vdss. At the regulated current the NMOS cascode and the diode-side cascode XPCD sit in triode even at t = 0, because VCN and VCP keep their full-current values while the legs' Vgs shrink. The diode-side cascode in triode moves the mirror's ratio, which the loop takes up, and its drain is not on XOUT.
 
 ## Supply rejection at the crystal port

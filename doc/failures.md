@@ -151,7 +151,8 @@ a side and the VBN copy is self-cascoded, which brought ss_cold back to 0.77 and
 With the swing regulated and no pin clipping any more, we tried a 64th of the period as the
 transient step to save CPU time. ngspice stopped with "timestep too small" on the VDD node at tt
 on the 16 MHz and 20 MHz crystals, within the first 3 µs. Every crystal bench stays at a 128th
-of the period.
+of the period. A later try of the osc bench at a 64th on the present cells stopped the same way
+at ss_hot on the 16 MHz crystal (1.7 µs).
 
 ## The layout generator's vias shorted the straps
 
@@ -275,3 +276,13 @@ crystal). The pins start the bench at their rest point and fall to their oscilla
 through the 1 Mohm feedback resistor. Which of the three changes added the last few mV was not
 isolated. Presetting the pin averages with the crystal and FILT, as
 recorded swings are, is the next step. The row stands in `signoff/pending`.
+
+## The merged extraction failed twice before it simulated
+
+Magic's extraction of the drawn GDS with `ext2spice merge aggressive` found no rhigh, because the
+resistors sit in subcells, and signoff's match refused the netlist. Flattening the GDS first
+(`layout/flatten.py`) fixed that. The next netlist matched but stopped the operating point with a
+singular matrix on a net that carried only capacitors: four floating metal pieces, which
+signoff's own extraction also has and leaves out. `layout/merged.py` now drops the capacitors of
+such nets. negr at tt then read 236.4 Ω against 237.9 Ω in the previous CI run on signoff's
+extraction, a difference that also holds the slicer change made in between.
