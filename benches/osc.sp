@@ -3,6 +3,7 @@
 .include iref.inc
 .include xtal.inc
 .include preset.inc
+.include pins.inc
 
 * bench defaults; signoff sets vdd per corner
 .param vdd=1.2
@@ -11,9 +12,13 @@
 .param small_c0=0
 Vsmallc0 smallc0flag 0 {small_c0}
 Rsmallc0 smallc0flag 0 1k
-.param xrange=1 xlm=4.1224m xcm=6f xrm=40 xvx=0.5 xc0=3p xfilt=0.4
+.param xrange=1 xlm=4.1224m xcm=6f xrm=40 xvx=0.5 xc0=3p xfilt=0.4 xpin_in=0.35 xpin_out=0.35
 Vfiltset filtset 0 {xfilt}
 Rfiltset filtset 0 1k
+Vpinin pinin 0 {xpin_in}
+Rpinin pinin 0 1k
+Vpinout pinout 0 {xpin_out}
+Rpinout pinout 0 1k
 
 * the corner's name, for its presets
 .include corner.inc
@@ -38,14 +43,21 @@ Xclkbuf clkbuf CLK VDD 0 sg13g2_buf_2
 Cwclk CLK 0 20f
 Cbufload clkbuf 0 5f
 
-* the loop's filter node starts at its regulated value, as the crystal starts near its swing
-.ic v(xdut.xagc.filt)={xfilt}
+* the loop's filter node starts at its regulated value, as the crystal starts near its swing, and
+* the pins at their cycle averages with the crystal oscillating (benches/pins.inc), which they
+* otherwise reach through the 1 Mohm feedback resistor over tens of us
+.ic v(xdut.xagc.filt)={xfilt} v(XIN)={xpin_in} v(XOUT)={xpin_out}
 
 .option method=trap noinit trtol=1
-.save v(vsense) v(tsense) v(smallc0flag) v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3) v(xxtal.mref) v(xdut.xslicer.tail) v(xdut.xslicer.dec) v(xdut.vcn) v(xdut.vcp) v(xdut.xagc.filt) v(filtset)
+.save v(vsense) v(tsense) v(smallc0flag) v(XIN) v(XOUT) v(CLK) v(VDD) i(Vidd) v(xxtal.m2) v(xxtal.m3) v(xxtal.mref) v(xdut.xslicer.tail) v(xdut.xslicer.dec) v(xdut.vcn) v(xdut.vcp) v(xdut.xagc.filt) v(filtset) v(pinin) v(pinout)
 
 .control
 * cases 1 to 4: 32, 16, 8 and 4 MHz; crystal frequency, Lm, Cm, ESR, range, growth window start, end
+* The crystal, FILT and the pin averages all start at the state the bench ends in
+* (benches/preset.inc and benches/pins.inc), so range H reads from 1 us on. In range L FILT
+* still jumps by about 20 mV in the first us and XOUT's average dips by up to 0.1 V at ss_cold,
+* coming back over about 10 us, so range L keeps its windows at 3 and 9 us. pin_drift_mv shows
+* how well the pins have settled.
 * cases 5 and 6: the 16 and 4 MHz crystals with 1 pF of shunt capacitance, where -R is highest
 op
 if v(smallc0flag) > 0.5
@@ -62,8 +74,8 @@ foreach case $cases
     set cm = 6e-15
     set rm = 40
     set rg = 1
-    set ta = 2e-6
-    set tb = 5e-6
+    set ta = 1e-6
+    set tb = 4e-6
   end
   if $case = 2
     set fx = 16e6
@@ -72,8 +84,8 @@ foreach case $cases
     set cm = 8e-15
     set rm = 40
     set rg = 1
-    set ta = 2e-6
-    set tb = 5e-6
+    set ta = 1e-6
+    set tb = 4e-6
   end
   if $case = 3
     set fx = 8e6
@@ -92,8 +104,8 @@ foreach case $cases
     set cm = 8e-15
     set rm = 40
     set rg = 1
-    set ta = 2e-6
-    set tb = 5e-6
+    set ta = 1e-6
+    set tb = 4e-6
     set c0 = 1e-12
   end
   if $case = 4
@@ -124,7 +136,9 @@ foreach case $cases
   alterparam xrange = $rg
   alterparam xc0 = $c0
   alterparam xvx = 'preset_fraction*vs_{$xname}_{$corner}'
-  alterparam xfilt = 'vf_{$xname}_{$corner}'
+  alterparam xfilt = 'vpf_{$xname}_{$corner}'
+  alterparam xpin_in = 'vpi_{$xname}_{$corner}'
+  alterparam xpin_out = 'vpo_{$xname}_{$corner}'
   reset
 
   op
@@ -136,10 +150,10 @@ foreach case $cases
   tran $&tstep $&tend 0 $&tstep
   let period = 1/$fx
 
-  * the preset holds: pins at t = 0 as in .op, motional amplitude as preset
+  * the presets hold: pins at t = 0 at their preset averages, motional amplitude as preset
   let vcm = v(xxtal.m2) - v(xxtal.m3)
-  let xin_t0_err_mv = (v(XIN)[0] - $xin_op)*1000
-  let xout_t0_err_mv = (v(XOUT)[0] - $xout_op)*1000
+  let xin_t0_err_mv = (v(XIN)[0] - v(pinin)[0])*1000
+  let xout_t0_err_mv = (v(XOUT)[0] - v(pinout)[0])*1000
   let t10 = 10*period
   meas tran vcm_first max vcm from=0 to=$&t10
   let preset_err_pct = (vcm_first/v(xxtal.mref)[0] - 1)*100
@@ -199,7 +213,9 @@ foreach case $cases
   meas tran xout_pp pp v(XOUT) from=$&rise1 to=$&rise4
   let xin_shift_mv = (xin_avg - $xin_op)*1000
   let xout_shift_mv = (xout_avg - $xout_op)*1000
-  print xin_shift_mv xout_shift_mv xin_pp xout_pp
+  let xin_from_preset_mv = (xin_avg - v(pinin)[0])*1000
+  let xout_from_preset_mv = (xout_avg - v(pinout)[0])*1000
+  print xin_shift_mv xout_shift_mv xin_from_preset_mv xout_from_preset_mv xin_pp xout_pp
 
   * drift of the pin averages over the last 2 us, to show they have settled where duty is read
   let tearly = $tb - 2e-6

@@ -65,6 +65,106 @@ proc phasor::amplitude {reference other freq from to} {
     return [expr {2*hypot($in_phase, $quadrature)/$count}]
 }
 
+# Solves the square system a x = b (lists of rows) by Gaussian elimination with partial pivoting.
+proc phasor::solve {a b} {
+    set n [llength $b]
+    for {set col 0} {$col < $n} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $a $row $col]) > abs([lindex $a $pivot $col])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $a $pivot $col]) < 1e-12*abs([lindex $a 0 0])} {
+            error "phasor: the fit's normal equations are singular"
+        }
+        if {$pivot != $col} {
+            set swap [lindex $a $col]
+            lset a $col [lindex $a $pivot]
+            lset a $pivot $swap
+            set swap [lindex $b $col]
+            lset b $col [lindex $b $pivot]
+            lset b $pivot $swap
+        }
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $a $row $col]/[lindex $a $col $col]}]
+            for {set k $col} {$k < $n} {incr k} {
+                lset a $row $k [expr {[lindex $a $row $k] - $factor*[lindex $a $col $k]}]
+            }
+            lset b $row [expr {[lindex $b $row] - $factor*[lindex $b $col]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $b $row]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $a $row $k]*[lindex $x $k]}]
+        }
+        lset x $row [expr {$sum/[lindex $a $row $row]}]
+    }
+    return $x
+}
+
+# Amplitude of the steady component at freq of (other - reference) over [from, to), fitted by
+# least squares beside what else the difference holds there: a mean drifting as a quadratic in
+# time, and a tone at carrier whose in-phase and quadrature amplitudes also drift as quadratics
+# (the oscillation's amplitude and phase settling after a supply step), and the steady mixing
+# products at freq - carrier and freq + carrier, which the drift terms would otherwise bend.
+proc phasor::fitted {reference other freq carrier from to} {
+    if {[llength $reference] != [llength $other]} {
+        error "phasor: [llength $reference] samples against [llength $other]"
+    }
+    if {$to <= $from} {
+        error "phasor: the window $from to $to s is empty"
+    }
+    set two_pi [expr {2*acos(-1)}]
+    set middle [expr {($from + $to)/2.0}]
+    set span [expr {$to - $from}]
+    set size 15
+    set low [expr {abs($freq - $carrier)}]
+    set high [expr {$freq + $carrier}]
+    set normal [lrepeat $size [lrepeat $size 0.0]]
+    set right [lrepeat $size 0.0]
+    set count 0
+    foreach one $reference two $other {
+        lassign $one time first
+        lassign $two time_other second
+        if {abs($time - $time_other) > 1e-15} {
+            error "phasor: the runs' time grids differ at $time s"
+        }
+        if {$time < $from - 1e-15 || $time >= $to - 1e-15} {
+            continue
+        }
+        set x [expr {($time - $middle)/$span}]
+        set c [expr {cos($two_pi*$carrier*$time)}]
+        set s [expr {sin($two_pi*$carrier*$time)}]
+        set row [list 1.0 $x [expr {$x*$x}] $c $s [expr {$x*$c}] [expr {$x*$s}] \
+                     [expr {$x*$x*$c}] [expr {$x*$x*$s}] \
+                     [expr {cos($two_pi*$low*$time)}] [expr {sin($two_pi*$low*$time)}] \
+                     [expr {cos($two_pi*$high*$time)}] [expr {sin($two_pi*$high*$time)}] \
+                     [expr {cos($two_pi*$freq*$time)}] [expr {sin($two_pi*$freq*$time)}]]
+        set difference [expr {$second - $first}]
+        for {set i 0} {$i < $size} {incr i} {
+            set ri [lindex $row $i]
+            lset right $i [expr {[lindex $right $i] + $ri*$difference}]
+            for {set k $i} {$k < $size} {incr k} {
+                lset normal $i $k [expr {[lindex $normal $i $k] + $ri*[lindex $row $k]}]
+            }
+        }
+        incr count
+    }
+    if {$count < 4*$size} {
+        error "phasor: only $count samples between $from and $to s"
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        for {set k 0} {$k < $i} {incr k} {
+            lset normal $i $k [lindex $normal $k $i]
+        }
+    }
+    set coefficients [solve $normal $right]
+    return [expr {hypot([lindex $coefficients end-1], [lindex $coefficients end])}]
+}
+
 # Peak-to-peak edge swing in s of a crystal at freq, motional capacitance cm, load cl and
 # swing vx, driven by a port voltage of amplitude volts at offset ppm from its frequency.
 # The voltage moves the motional phase at K = w Cm V/(2 Cl vx), and beating at dw the phase
@@ -94,15 +194,21 @@ proc phasor::logged {folder name} {
 }
 
 # The pull bench's run folder: pull_clean.dat, pull_ripple.dat and the 20 MHz crystal's swing.
+# The figure is the fitted 20 MHz component beside the 16 MHz bench crystal's oscillation; the
+# plain sum is printed beside it, and the at-rest .ac figure too.
 proc phasor::report {folder from to} {
     set clean [read_wave [file join $folder pull_clean.dat]]
     set rippled [read_wave [file join $folder pull_ripple.dat]]
-    set volts [amplitude $clean $rippled 20e6 $from $to]
+    set summed [amplitude $clean $rippled 20e6 $from $to]
+    set volts [fitted $clean $rippled 20e6 16e6 $from $to]
     set swing [logged $folder swing20_v]
     set rest [logged $folder v20_rest_uv]
     set edge [edge_swing $volts 20e6 8e-15 7.75e-12 $swing 20]
+    set edge_summed [edge_swing $summed 20e6 8e-15 7.75e-12 $swing 20]
     set edge_rest [edge_swing [expr {$rest*1e-6}] 20e6 8e-15 7.75e-12 $swing 20]
     return [list [format "v20_uv = %.3f" [expr {$volts*1e6}]] \
+                [format "v20_sum_uv = %.3f" [expr {$summed*1e6}]] \
+                [format "edge_20ppm_sum_ps = %.3f" [expr {$edge_summed*1e12}]] \
                 [format "port_db = %.2f" [expr {20*log10($volts/(0.05*4/acos(-1)))}]] \
                 [format "edge_20ppm_ps = %.3f" [expr {$edge*1e12}]] \
                 [format "edge_20ppm_rest_ps = %.3f" [expr {$edge_rest*1e12}]]]

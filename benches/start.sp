@@ -83,6 +83,8 @@ alterparam enstart = 1
 alterparam tfall = 1u
 alterparam trise = 4u
 reset
+* with the default trtol the restart stopped on "timestep too small" at ff_cold for some steps
+option trtol=1
 tran 0.5n 20.07u 0 0.5n
 let vcm = v(xxtal.m2) - v(xxtal.m3)
 

@@ -160,8 +160,11 @@ added D1 to D11 and P1 to P7.
        ``tests/phasor.test``. ``signoff sim`` of the pull bench with the canceller (punkel_gm
        extracted, the slicer and loop as they stood then): 8.0 ps (tt) to 77.2 ps (ss_cold),
        against 100.2 to 155.0 ps without it; the README gives the whole run. At the ss and ff corners the bench's 20 MHz sum
-       still picks up the pins' drift after the 50 mV mean step and a 16 MHz difference (a
-       scratch fit read 16 µV, about 11 ps, at ss_cold); the bench keeps its plain sum.
+       still picked up the pins' drift after the 50 mV mean step and a 16 MHz difference (110.3
+       ps at ss_cold in the CI run of 961e12e). ``phasor.tcl`` now fits the 20 MHz tone beside
+       a quadratic drift, a 16 MHz tone of quadratic amplitude and the 4 and 36 MHz products,
+       and prints the plain sum beside the fitted figure; on that run's waveforms the fit reads
+       17.3 to 32.6 ps (``doc/core_design.md``).
    * - D2
      - The ripple row was read at one ripple phase, 50 ns after the ripple's 50 mV mean step,
        while the gate filters still settled.

@@ -124,8 +124,8 @@ deck on the schematics at a locked corner or at a crossing, for example `headroo
 | folder | contents |
 |---|---|
 | `cells/` | one block a file: `punkel_bias`, `punkel_gm`, `punkel_agc`, `punkel_rfb`, `punkel_slicer` and the top `punkel` |
-| `benches/` | ngspice decks (negr, osc, ibias, ripple, pull, start, stab, noise, loop, and headroom and padneg outside CI), the bench crystal, reference source, presets and corner lookup, `edges.tcl` (the ripple bench's edge comparison), `phasor.tcl` (the pull bench's 20 MHz component), and the scripts that find the regulated swings |
+| `benches/` | ngspice decks (negr, osc, ibias, ripple, pull, start, stab, noise, loop, and headroom and padneg outside CI), the bench crystal, reference source, presets and corner lookup, `edges.tcl` (the ripple bench's edge comparison), `phasor.tcl` (the pull bench's 20 MHz component, fitted beside the oscillation's drift), the scripts that find the regulated swings, and `pins_table.py`, which writes the osc bench's pin and FILT presets (`pins.inc`) from an osc run |
 | `layout/` | `punkel_gm.tcl` (the drawn core), `fix_rhigh.py`, `rules.py` (LU.b and wide-line spacing), `render.py`, the merged extraction (`flatten.py`, `extract.tcl`, `merged.py`) |
 | `signoff/` | the configurations `punkel.toml` and `punkel_core.toml`, the locked limits, `pending` |
-| `tests/` | tests of `edges.tcl`, `phasor.tcl`, `rules.py` and `merged.py`, `cases/` (own inputs), `faults/` (planted bugs as patches) |
+| `tests/` | tests of `edges.tcl`, `phasor.tcl`, `pins_table.py`, `rules.py` and `merged.py`, `cases/` (own inputs), `faults/` (planted bugs as patches) |
 | `doc/` | design review, design notes for the core, the loop, the slicer and the layout, the regulated swings, design failures |

@@ -170,7 +170,17 @@ The `.ac` with punkel_gm extracted and FILT held gives 20 to 37 µV on the port 
 
 On the schematic of punkel_gm the ff_cold figure went from 165.9 to 62.0 ps (the bench's deck with the canceller added by hand). With the canceller, negr at ss_hot gives 179.7 Ω in H and 700.5 Ω in L, stab at ss_hot 70.2° and ibias at ss_cold 0.68 %. The canceller's 2.3 µA off XOUT comes out of the input devices' share. The same negr deck without the canceller gives 181.2 and 724.6 Ω, so it costs 0.8 % of −R in H and 3.3 % in L. osc at tt gives duty from 49.6 to 49.9 %, idd_h 224.2 µA and idd_l 90.6 µA.
 
-At the ss and ff corners the bench's figure is no longer set by the port's 20 MHz component. There the ripple also steps VDD's mean by 50 mV, and in the 2.5 to 3.5 µs window the rippled-minus-clean port still carries a drift of its mean (about 6 mV/µs at ss_cold) and a 16 MHz difference that grows through the window (1.1 to 3.5 mV). Neither is steady over the window, so both leak into `phasor.tcl`'s 20 MHz sum. A least-squares fit over the same window (a scratch script, not part of the project) with a quadratic drift, a 16 MHz tone of quadratic amplitude and the 20 MHz tone gives the last column. The same fit recovers 16.0 µV from a synthetic 16 µV tone under that drift and 16 MHz term, where the plain sum reads 105.8 µV. The bench is unchanged. At ss_cold the fitted component alone would give about 11 ps, and the rest of the 77.2 ps is leakage. The leakage can hide ripple as well: without the canceller at ss_hot the bench read 76.1 ps while the fitted component (148 µV) stands for about 90 ps.
+At the ss and ff corners the bench's figure is no longer set by the port's 20 MHz component. There the ripple also steps VDD's mean by 50 mV, and in the 2.5 to 3.5 µs window the rippled-minus-clean port still carries a drift of its mean (about 6 mV/µs at ss_cold) and a 16 MHz difference that grows through the window (1.1 to 3.5 mV). Neither is steady over the window, so both leak into `phasor.tcl`'s 20 MHz sum. A least-squares fit over the same window (a scratch script at the time) with a quadratic drift, a 16 MHz tone of quadratic amplitude and the 20 MHz tone gives the last column. The same fit recovers 16.0 µV from a synthetic 16 µV tone under that drift and 16 MHz term, where the plain sum reads 105.8 µV. At ss_cold the fitted component alone would give about 11 ps, and the rest of the 77.2 ps is leakage. The leakage can hide ripple as well: without the canceller at ss_hot the bench read 76.1 ps while the fitted component (148 µV) stands for about 90 ps.
+
+`benches/phasor.tcl` now makes that fit itself (`phasor::fitted`): a mean drifting as a quadratic, a 16 MHz tone whose in-phase and quadrature amplitudes drift as quadratics, steady tones at 4 and 36 MHz (the mixing products, which the drift terms would otherwise bend by 3 % in a test), and the 20 MHz tone, over the same 2.5 to 3.5 µs window. The figure edge_20ppm_ps is taken from the fitted tone; the plain sum stays printed as v20_sum_uv and edge_20ppm_sum_ps, and the `.ac` figure at rest as edge_20ppm_rest_ps. Its tests in `tests/phasor.test` read 20.00 µV back from a 20 µV tone under the drift and 16 MHz difference seen at ss_cold (the plain sum reads over 40 µV there), twice that at another phase, the same with the runs swapped, the plain sum where nothing else is present, and fail on a tone at the carrier, a short window and different time grids. Applied to the pull waveforms of the whole `signoff run` on the tree of 961e12e (punkel_gm extracted), it reads:
+
+| corner | v20_sum_uv | edge_20ppm_sum_ps (the old figure) | v20_uv fitted | edge_20ppm_ps |
+|---|---|---|---|---|
+| tt | 24.1 | 17.3 | 24.3 | 17.5 |
+| ss_cold | 156.6 | 110.3 | 26.0 | 18.3 |
+| ss_hot | 55.0 | 33.6 | 37.8 | 23.1 |
+| ff_cold | 64.0 | 54.4 | 38.3 | 32.6 |
+| ff_hot | 89.8 | 68.1 | 22.9 | 17.3 |
 
 ## Limits
 

@@ -274,8 +274,25 @@ and the loop's matching grids read 21.0 mV of drift in XOUT's cycle average over
 on the 32 MHz crystal at ss_cold, against the own row pin_settling's 20 mV (15.8 mV on the 16 MHz
 crystal). The pins start the bench at their rest point and fall to their oscillating averages
 through the 1 Mohm feedback resistor. Which of the three changes added the last few mV was not
-isolated. Presetting the pin averages with the crystal and FILT, as
-recorded swings are, is the next step. The row stands in `signoff/pending`.
+isolated.
+
+The second attempt looked at a 30 µs run of the 32 MHz crystal at ss_cold (the bench's deck,
+saved pins): XOUT's average rose 100 mV towards XIN's over the first 5 µs while FILT, preset from
+the older recorded swings, dipped by 20 mV and came back; after that both pins fell together by
+about 2 mV/µs for tens of µs. Presetting the pins alone at the averages the bench had ended with
+left the drift at 20.8 mV, since FILT's stale preset (about 6 mV off at every corner) still
+moved the legs' current, and XOUT's average, a high-impedance node, follows a small change in
+that balance. The fix presets the pins and FILT together at the values the osc bench itself ends
+with at each crystal's 90 % swing (`benches/pins.inc`, written by `benches/pins_table.py` from an
+osc run, tested in `tests/pins.test`), so a run starts where the previous one ended. Range H then
+reads its windows at 1 and 4 µs instead of 2 and 5 µs. Range L at 1 and 5 µs read 11.3 and
+15.3 mV at ss_cold (38.6 mV on the 4 MHz crystal with C0 = 1 pF): there FILT still jumps by about
+20 mV in the first microsecond and XOUT's average dips by up to 0.1 V and comes back over about
+10 µs (40 µs runs of the 4 MHz crystals at ss_cold), so range L keeps 3 and 9 µs. With the
+presets taken from that run, `signoff sim` of osc at the five corners read at most 5.65 mV
+(4 MHz, ss_cold), and 3.5 mV on the C0 = 1 pF crystals; FILT moved by at most 2.7 mV. The pins
+still drift slowly together after that (about 1 mV/µs at ss_cold in range L at 40 µs), which the
+start bench's settling figure holds.
 
 ## The merged extraction failed twice before it simulated
 
@@ -286,3 +303,18 @@ singular matrix on a net that carried only capacitors: four floating metal piece
 signoff's own extraction also has and leaves out. `layout/merged.py` now drops the capacitors of
 such nets. negr at tt then read 236.4 Ω against 237.9 Ω in the previous CI run on signoff's
 extraction, a difference that also holds the slicer change made in between.
+
+## The start bench's restart stopped on "timestep too small" on another machine
+
+CI on the project's own runner failed on commit 9268848: the start bench at ff_cold stopped with
+"Timestep too small ... trouble with node vdd" at 15.2 µs, while the same commit had passed twice
+here. The restart transient (EN low from 1 to 4 µs, the 32 MHz crystal ringing from its preset)
+is what sits near the edge: run here with its step moved from 0.5 ns to 0.501 ns, it stopped the
+same way at 16.0 µs; at 0.499 and 0.49 ns it ran. With `trtol=1` (as osc and loop already use,
+so that the local error estimate cuts the step earlier) the restart ran at 0.49, 0.499, 0.5 and
+0.501 ns, with restart_growth 11.18 to 11.24 /ms against 11.22 to 11.24 without it. Damping the
+trapezoidal rule instead (`xmu=0.4`) killed the crystal's ringing (growth −44 /ms) and was
+dropped. The start bench now sets `trtol=1` for the restart alone (1.7 times its time there; the
+start transients at 5 ns kept the default). Runs: scratch copies of the
+bench's ff_cold deck, one ngspice thread each, the range H and L start transients at 4.9, 4.99
+and 5.01 ns (all ran) and the restart at the step variants above.

@@ -22,8 +22,8 @@ presets do not bracket zero stops the script.
 The runs below are from the schematic (every block as transistors, punkel_gm without wire loads),
 one ngspice thread each, run outside CI on 2026-12-26 with the cells of the commit that added
 this note. Their growth windows were 3 and 8 µs (range H) and 4 and 14 µs (range L), at a
-128th of the period. The osc bench now reads growth at 2 and 5 µs and 3 and 9 µs, and
-`benches/settled.sp` has followed it. With the later windows the zero crossing sits a few percent
+128th of the period. The osc bench read growth at 2 and 5 µs and 3 and 9 µs when this table
+was made, and `benches/settled.sp` followed it; it now reads range H at 1 and 4 µs (below). With the later windows the zero crossing sits a few percent
 higher: the loop bench, whose windows are 2 and 5 µs (32 MHz) and 2 and 8 µs (8 MHz), finds the
 regulated swing at 106 % of the table's at tt. The 20 MHz crystal is no osc bench crystal; its
 swing serves the pull bench. The crystals with C0 = 1 pF serve the osc bench's small_c0 case.
@@ -83,3 +83,33 @@ the loop's proportional band.
 Before the loop the lower crystal of each range settled at 1.0 to 1.5 V, above the supply, with
 XOUT clipped at both rails and XIN below VSS in every cycle. Now XIN's trough stays above
 −0.08 V at every corner.
+
+## Pin averages and FILT for the osc bench
+
+The loop and slicer changes after this table moved FILT's regulated value by about 6 mV, and the
+pins' cycle averages start the bench at their rest point and reach their oscillating values
+through the 1 Mohm feedback resistor and the legs' current balance, which took longer than the
+osc bench's windows (`doc/failures.md`). The osc bench therefore starts the pins and FILT at the
+values it ends with at each crystal's 90 % swing: `benches/pins.inc`, written by
+`python3 benches/pins_table.py FOLDER > benches/pins.inc` from an osc run folder (the meas lines
+xin_avg, xout_avg and filt_end of each case). The crystal's preset stays the one above. The
+other transient benches keep FILT at the table's values and their pins at rest.
+
+The committed `benches/pins.inc` comes from `signoff sim signoff/punkel.toml osc` at the five
+corners (punkel_gm extracted, every other block a schematic) on 2026-12-26, itself started from
+the values of two earlier such runs. The next run from it gave these drifts over the last 2 µs
+before duty is read (largest of XIN and XOUT, mV) and FILT's change over the run (mV), range H
+read at 1 and 4 µs and range L at 3 and 9 µs:
+
+| crystal | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 32 MHz | 1.88 / -0.03 | 0.52 / -0.00 | 0.60 / -0.03 | 2.94 / +0.00 | 1.15 / -0.00 |
+| 16 MHz | 2.34 / -0.01 | 0.55 / -0.01 | 0.47 / +0.01 | 1.13 / -0.03 | 1.64 / -0.03 |
+| 8 MHz | 2.60 / +0.84 | 2.81 / -0.36 | 1.26 / +0.96 | 3.85 / +0.65 | 0.94 / +0.76 |
+| 4 MHz | 0.70 / +0.17 | 5.65 / -0.41 | 0.50 / +0.27 | 0.64 / +0.26 | 0.59 / +0.19 |
+| 16 MHz, C0 1 pF | 3.52 / -0.01 | 0.39 / +0.02 | 1.59 / +0.01 | 1.47 / -0.05 | 2.45 / -0.01 |
+| 4 MHz, C0 1 pF | 1.09 / +0.35 | 1.82 / -2.67 | 0.82 / +0.41 | 1.13 / +0.44 | 0.71 / +0.25 |
+
+The mismatch samples start from the nominal values at tt, so their pins and FILT move further;
+the own row pin_settling is read at the corners only. A change to the circuit calls for
+`pins.inc` to be made again from an osc run, and for a second run to show the drifts.
