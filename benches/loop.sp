@@ -5,7 +5,7 @@
 .include preset.inc
 
 * bench defaults; signoff sets vdd per corner. cases: 1 runs the 32 MHz crystal, 2 the 8 MHz
-* one, 3 both
+* one, 3 both, 4 the 16 MHz one (range H's largest regulated swing, for the mismatch row)
 .param vdd=1.2
 .param cases=3
 .param xrange=1 xlm=4.1224m xcm=6f xrm=40 xvx=0.5 xfilt=0.5
@@ -43,12 +43,29 @@ Cbufload clkbuf 0 5f
 .control
 op
 set selected = $&v(caseflag)
+if $selected < 1 or $selected > 4
+  echo "loop: cases = $selected is none of 1 (32 MHz), 2 (8 MHz), 3 (both), 4 (16 MHz)"
+  quit 1
+end
 
-* the 32 MHz crystal in range H, the 8 MHz one in range L; growth windows start at ta and tb
+* the 32 and 16 MHz crystals in range H, the 8 MHz one in range L; growth windows start at ta and tb
 * The windows open after 5 us, because a sample whose filter balance lies off the nominal preset
 * takes 5 to 10 us to settle its legs' current and pin averages, and earlier windows read that.
-foreach case 1 2
+foreach case 1 2 4
   set run = 0
+  if $case = 4
+    if $selected = 4
+      set run = 1
+    end
+    set xname = h16
+    set fx = 16e6
+    alterparam xlm = 12.368m
+    alterparam xcm = 8f
+    alterparam xrm = 40
+    alterparam xrange = 1
+    set ta = 5e-6
+    set tb = 7e-6
+  end
   if $case = 1
     if $selected = 1
       set run = 1
@@ -64,7 +81,8 @@ foreach case 1 2
     alterparam xrange = 1
     set ta = 5e-6
     set tb = 7e-6
-  else
+  end
+  if $case = 2
     if $selected = 2
       set run = 1
     end

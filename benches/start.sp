@@ -85,7 +85,7 @@ alterparam trise = 4u
 reset
 * with the default trtol the restart stopped on "timestep too small" at ff_cold for some steps
 option trtol=1
-tran 0.5n 20.07u 0 0.5n
+tran 0.5n 16.07u 0 0.5n
 let vcm = v(xxtal.m2) - v(xxtal.m3)
 
 * the preset holds, and the arm still rings when EN rises
@@ -101,18 +101,18 @@ meas tran vdd_low_min min v(VDD) from=1.05u to=4u
 let clk_low_pct = clk_low_max/vdd_low_min*100
 echo "restart_clk_max_pct = $&clk_low_pct"
 
-* envelope growth after EN rises, from two windows of two cycles
+* envelope growth after EN rises, from two windows of two cycles 4 us apart
 * The first window opens 8 us after EN rises, because the bias and the pins take 3 to 6 us
 * to come back.
 meas tran amp_a max vcm from=12u to=12.0625u
-meas tran amp_b max vcm from=20u to=20.0625u
-let rate = ln(amp_b/amp_a)/8e-6/1000
+meas tran amp_b max vcm from=16u to=16.0625u
+let rate = ln(amp_b/amp_a)/4e-6/1000
 echo "restart_growth = $&rate"
 
 * overshoot of XOUT's peak after EN rises, against its swing at the end
-meas tran xout_restart_max max v(XOUT) from=4u to=20.07u
-meas tran xout_end_max max v(XOUT) from=19u to=20.07u
-meas tran xout_end_pp pp v(XOUT) from=19u to=20.07u
+meas tran xout_restart_max max v(XOUT) from=4u to=16.07u
+meas tran xout_end_max max v(XOUT) from=15u to=16.07u
+meas tran xout_end_pp pp v(XOUT) from=15u to=16.07u
 let restart_overshoot_pct = (xout_restart_max - xout_end_max)/(xout_end_pp/2)*100
 print xout_restart_max xout_end_max restart_overshoot_pct
 .endc

@@ -290,7 +290,9 @@ added D1 to D11 and P1 to P7.
        (``doc/agc_design.md``, Matching); the grids bring it to σ 10.2 mV, and own row
        swing_mismatch read 103.6 to 107.7 % over 16 samples at tt (``signoff sim`` with the
        growth windows at 5 and 9 µs, punkel_gm extracted), and 102.7 to 107.8 % in the
-       ``.ci/run`` of commit 961e12e (windows at 5 and 7 µs).
+       ``.ci/run`` of commit 961e12e (windows at 5 and 7 µs). The row now runs the 16 MHz
+       crystal, range H's largest regulated swing: 104.1 to 110.7 % (``signoff sim``, 16
+       samples at tt).
    * - P5
      - Every transient bench started the loop at full current.
      - serious

@@ -198,6 +198,15 @@ row stays missed. Read in the later windows (presets at 85, 95 and 105 %, growth
 these two samples' offset comes from the bias block's share of the budget, which this cell
 cannot reach.
 
+The row now runs the 16 MHz crystal (`--at cases=4`), range H's largest regulated swing (0.586 V
+differential at tt against 0.539 V on the 32 MHz crystal), where a high reading leaves the
+least room for XOUT's peak; its runs also take half the steps of the 32 MHz ones. `signoff sim
+signoff/punkel.toml loop --corner tt --samples 16 --at cases=4` on the cells after the matching
+grids (punkel_gm extracted) read 104.1 to 110.7 % (nominal 109.5 %), where the 32 MHz crystal
+read 102.6 to 107.9 % (nominal 105.8 %) in the `.ci/run` of commit 5701745 on the same seeds.
+Sample 2 is the lowest on both. The nominal figures above 100 % are those of the recorded swings
+in `doc/settled_amplitude.md`, which predate the slicer and loop changes.
+
 The other rows that the cell bears on were run with `signoff sim` on the same checkout: loop at
 tt gives rise_80 7.45/ms and fall_120 3.63/ms, and at ss_hot 3.01 and 2.17/ms (the lower of
 the two crystals), negr at tt gives 234.2 Ω (H) and 913.1 Ω (L), and start at tt settles in

@@ -318,3 +318,18 @@ dropped. The start bench now sets `trtol=1` for the restart alone (1.7 times its
 start transients at 5 ns kept the default). Runs: scratch copies of the
 bench's ff_cold deck, one ngspice thread each, the range H and L start transients at 4.9, 4.99
 and 5.01 ns (all ran) and the restart at the step variants above.
+
+## CI ran over its half hour
+
+The clean-clone `.ci/run` of 9268848 took 32.7 minutes on 8 cores and 243 CPU-minutes, and that
+of 5701745 (osc's range H windows at 1 and 4 µs, the start bench's restart at `trtol=1`) 32.2
+minutes and 240 CPU-minutes: osc fell from 83.5 to 72.2 run-minutes and the restart's tighter
+step control added 6. Per-run times from that run: loop 97.5 run-minutes (its 16 mismatch
+samples 69 of them, two 7 µs runs each on the 32 MHz crystal), osc 72.2 (16 samples 53), ripple
+34.0, start 24.7, pull 7.0, the rest under 3. Device evaluation is 85 % of a run (`rusage`), and
+neither KLU nor a coarser maximum step helped: at a 64th of the period `trtol=1` cut the step as
+often. signoff started the benches in the configuration's order, so the loop samples ran last and
+left three cores idle for the last 4.5 minutes. The fix: benches listed longest first; the own row
+swing_mismatch on the 16 MHz crystal, range H's largest regulated swing, which takes half the
+steps (140 s a sample under load against 255 s); the restart's second growth window 4 µs after
+the first instead of 8.
