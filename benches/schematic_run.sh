@@ -4,6 +4,7 @@
 #   sh benches/schematic_run.sh CORNER BENCH [OUTDIR]
 # RUN_SET may hold more .spiceinit lines, such as control variables the deck reads.
 # At a crossing the transient benches take the presets of the locked corner named beside it.
+# GM=extracted takes punkel_gm from make layout's merged extraction, as the CI benches do.
 set -eu
 crossing=${1:?corner (tt ss_cold ss_hot ff_cold ff_hot) or crossing (ss_cold_bcs ff_hot_low ff_hot_wcs ss_hot_bcs)}
 bench=${2:?bench deck name, for example negr}
@@ -33,6 +34,12 @@ done
 for c in $cells; do
   test -f "$root/cells/$c.spice" || { echo "schematic_run.sh: missing cells/$c.spice" >&2; exit 2; }
 done
+case ${GM:-schematic} in
+  schematic) gm=$root/cells/punkel_gm.spice ;;
+  extracted) gm=$root/build/layout/punkel_gm_merged.spice
+    test -f "$gm" || { echo "schematic_run.sh: no $gm; run make layout first" >&2; exit 2; } ;;
+  *) echo "schematic_run.sh: GM is '$GM', neither schematic nor extracted" >&2; exit 2 ;;
+esac
 mkdir -p "$out"
 {
   head -n 1 "$deck"
@@ -41,7 +48,9 @@ mkdir -p "$out"
   echo ".lib $m/cornerRES.lib res_$rc"
   echo ".lib $m/cornerCAP.lib cap_$rc"
   echo ".temp $t"
-  for c in $cells; do echo ".include $root/cells/$c.spice"; done
+  for c in $cells; do
+    if [ "$c" = punkel_gm ]; then echo ".include $gm"; else echo ".include $root/cells/$c.spice"; fi
+  done
   echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
   tail -n +2 "$deck" \
     | sed -e "s#^\.include \.\./cells/#.include $root/cells/#" \

@@ -100,24 +100,12 @@ if $fx = 0
   quit 2
 end
 
-* growth between the osc bench's two windows of two cycles, at the osc bench's step, so that
-* the settled amplitude is where the figure the rows judge changes sign
+* growth between two windows of two cycles at 5 and 7 us, as the loop bench reads it, at the
+* benches' step, so that the settled amplitude is where the loop bench's growth changes sign
 let period = 1/$fx
 let tstep = period/128
-let ta = 2e-6
-let tb = 5e-6
-if $case = 3
-  let ta = 3e-6
-  let tb = 9e-6
-end
-if $case = 4
-  let ta = 3e-6
-  let tb = 9e-6
-end
-if $case = 7
-  let ta = 3e-6
-  let tb = 9e-6
-end
+let ta = 5e-6
+let tb = 7e-6
 let tend = tb + 2*period
 foreach vx $vxs
   alterparam xvx = $vx

@@ -282,7 +282,7 @@ added D1 to D11 and P1 to P7.
      - Matched source-follower peak detectors, one on XOUT and one at VB plus Vref, with Vref
        made by a copy of IREF through rppd; a PMOS pair amplifies their difference onto the
        steering pair.
-     - ``doc/settled_amplitude.md``: regulated swing 0.451 to 0.694 V differential over the
+     - ``doc/settled_amplitude.md``: regulated swing 0.458 to 0.697 V differential over the
        corners and the four bench crystals, ±21 % about its middle, set mostly by rppd's
        spread (bcs at ff, wcs at ss). At the crossings (``doc/crossings.md``) the swing goes
        below 80 % of the ss recordings with bcs passives and above 120 % of ff_hot's with wcs.

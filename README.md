@@ -87,8 +87,10 @@ DRC, LVS and negr_h at every corner; its layout fault is caught. The supply curr
 no swing, is 246 µA in range H and 96 µA in range L for the core with its bias and reference, plus
 15 and 4 µA for the slicer (ibias, tt). Every transient bench presets each crystal at 90 % of its
 own regulated swing and the loop's filter node at its regulated value
-(`doc/settled_amplitude.md`); the regulated swings there were recorded before this cut's loop and
-slicer changes, and the loop bench now reads the nominal swing at 105 % of them at tt. At tt the
+(`doc/settled_amplitude.md`, found again on the present cells with punkel_gm extracted); the osc
+bench also starts the pins and FILT at the values it ends with (`benches/pins.inc`). The loop
+bench's swing_pct, a straight line between the growth at 80 % and at 120 %, reads about 5 %
+(32 MHz) to 9 % (16 MHz) above where the growth crosses zero. At tt the
 32 MHz crystal swings 0.50 V peak to peak on XIN and 0.55 V on XOUT. The ripple phase sweep and
 the crossings are outside CI (`doc/crossings.md`, design review D2). That `.ci/run` took 31.5
 minutes on 8 cores and 235 CPU-minutes, over the 30-minute and 200 CPU-minute aims.
@@ -116,8 +118,11 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 `make model` is not built yet and stops with an error. Runs outside CI that feed the benches
 and notes: `sh benches/settled.sh CORNER CASE "VX ..."` with `benches/settled_table.py` (the
-regulated swings in `benches/preset.inc`), and `sh benches/schematic_run.sh CORNER BENCH` (any
-deck on the schematics at a locked corner or at a crossing, for example `headroom`).
+regulated swings in `benches/preset.inc`), `python3 benches/pins_table.py FOLDER` (the osc
+bench's pin and FILT presets in `benches/pins.inc`, from an osc run folder), and
+`sh benches/schematic_run.sh CORNER BENCH` (any deck on the schematics at a locked corner or at
+a crossing, for example `headroom`; `GM=extracted` takes punkel_gm from `make layout`'s merged
+extraction).
 
 ## Files
 

@@ -320,3 +320,16 @@ ibias figures are the worst of both ranges and both hold times.
 `signoff sim` with punkel_agc added to the cells gave, on the working copy of the other
 cells at the time, rneg_h 237.97 Ω and rneg_l 950.59 Ω at tt, and change_pct 0.541 % at tt
 and 0.684 % at ss_cold.
+
+## Limits
+
+- A poorly damped mode of the loop and the pins' bias, seen once. A 60 µs run of the osc bench's
+  4 MHz crystal with C0 = 1 pF at ss_cold (punkel_gm extracted, pins and FILT preset from the
+  previous osc run) shows XOUT's cycle average ringing by ±50 mV and FILT by ±8 mV with a period
+  of about 2 µs, decaying over some 40 µs; XIN's average moves by ±6 mV. A 40 µs run of the
+  4 MHz crystal with C0 = 3 pF at the same corner showed one dip of XOUT's average and a
+  recovery over about 10 µs, without the ringing. The detector's high-pass (XCC with XRGS)
+  corners near the same 0.5 MHz, which may take part; that was not checked. The loop was not
+  given a small step at that corner to read its damping, and the millisecond record of the loop
+  (squegging) stands for the model. The envelope itself grows smoothly through the ringing
+  (10 % from 20 to 59 µs, from its 90 % preset), with no ringing of its own.

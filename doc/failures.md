@@ -328,8 +328,11 @@ step control added 6. Per-run times from that run: loop 97.5 run-minutes (its 16
 samples 69 of them, two 7 µs runs each on the 32 MHz crystal), osc 72.2 (16 samples 53), ripple
 34.0, start 24.7, pull 7.0, the rest under 3. Device evaluation is 85 % of a run (`rusage`), and
 neither KLU nor a coarser maximum step helped: at a 64th of the period `trtol=1` cut the step as
-often. signoff started the benches in the configuration's order, so the loop samples ran last and
-left three cores idle for the last 4.5 minutes. The fix: benches listed longest first; the own row
+often. signoff starts runs in the order of the rows that need them, the locked rows first, so the
+loop samples ran last and left three cores idle for the last 4.5 minutes. The fix: the own row
 swing_mismatch on the 16 MHz crystal, range H's largest regulated swing, which takes half the
 steps (140 s a sample under load against 255 s); the restart's second growth window 4 µs after
-the first instead of 8.
+the first instead of 8. The clean-clone `.ci/run` of 32bbc66 then took 29.8 minutes and 223
+CPU-minutes (loop 74.3 run-minutes, osc 74.7, ripple 37.0, start 23.8), still over the
+200 CPU-minute aim. Listing the benches longest first in that commit changed nothing, since the
+rows set the order; the own loop rows now come before the other own rows instead.

@@ -19,14 +19,27 @@ falls through zero at the regulated swing, and `benches/settled_table.py build/s
 interpolates `vx` and FILT linearly between the two presets that bracket zero. A crystal whose
 presets do not bracket zero stops the script.
 
-The runs below are from the schematic (every block as transistors, punkel_gm without wire loads),
-one ngspice thread each, run outside CI on 2026-12-26 with the cells of the commit that added
-this note. Their growth windows were 3 and 8 µs (range H) and 4 and 14 µs (range L), at a
-128th of the period. The osc bench read growth at 2 and 5 µs and 3 and 9 µs when this table
-was made, and `benches/settled.sp` followed it; it now reads range H at 1 and 4 µs (below). With the later windows the zero crossing sits a few percent
-higher: the loop bench, whose windows are 2 and 5 µs (32 MHz) and 2 and 8 µs (8 MHz), finds the
-regulated swing at 106 % of the table's at tt. The 20 MHz crystal is no osc bench crystal; its
-swing serves the pull bench. The crystals with C0 = 1 pF serve the osc bench's small_c0 case.
+The runs below were made on 2026-12-26 with the cells of commit 32bbc66: punkel_gm from
+`make layout`'s merged extraction (`GM=extracted sh benches/settled.sh ...`, as the CI benches
+use it) and every other block a schematic, one ngspice thread each, at a 128th of the period.
+Growth is read between windows at 5 and 7 µs for every crystal, as the loop bench reads it.
+Each crystal and corner first ran at 1.00, 1.08 and 1.16 of the swing recorded before the slicer
+and loop changes of that day; where growth was already below zero at 1.00, at 0.85 and 0.92 too.
+Two runs of the 4 MHz crystal at tt (presets 0.484 and 0.615 V) and one of the 16 MHz crystal
+with C0 = 1 pF at tt (0.444 V) stopped at the transient's operating point ("timestep too small"
+on VDD) and are missing from the table. The new swings lie within 3 % of the old ones, except
+the 4 MHz crystal with C0 = 1 pF (5 to 8 % lower at tt, ss_cold and ff_cold) and the 16 MHz
+one with C0 = 1 pF at ff_cold (3.6 % lower); `benches/preset.inc` now holds them.
+
+The loop bench's own row swing_mismatch draws a straight line between the growth at 80 % and at
+120 % of these swings, and so reads above 100 % at the nominal: 105.8 % on the 32 MHz crystal
+and 109.5 % on the 16 MHz one at tt against the older table, whose swings lie within 1 % of
+where growth now crosses zero there. The growth rises steeply below the set point and falls more gently
+above it, so the line's crossing sits high. The figure's spread under mismatch is meaningful;
+its level carries that bias of 5 to 10 %.
+
+The 20 MHz crystal is no osc bench crystal; its swing serves the pull bench. The crystals with
+C0 = 1 pF serve the osc bench's small_c0 case.
 
 ## Growth against preset
 
@@ -35,45 +48,45 @@ interpolated to the regulated swing like the other columns.
 
 | crystal | corner | growth (/ms) at preset vx (V) | regulated vx (V) | FILT (V) | XOUT peak (V) | XIN trough (V) |
 |---|---|---|---|---|---|---|
-| 32 MHz, 40 Ω | tt | 0.50: +2.95, 0.56: -1.56, 0.62: -4.72 | 0.539 | 0.411 | 0.552 | 0.073 |
-| 32 MHz, 40 Ω | ss_cold | 0.50: +4.18, 0.56: -0.75, 0.62: -4.15 | 0.551 | 0.378 | 0.536 | 0.139 |
-| 32 MHz, 40 Ω | ss_hot | 0.50: +6.77, 0.56: +4.55, 0.62: +1.18, 0.66: -1.19, 0.72: -4.01, 0.78: -5.58 | 0.640 | 0.467 | 0.621 | 0.075 |
-| 32 MHz, 40 Ω | ff_cold | 0.40: +5.44, 0.45: +0.32, 0.50: -3.71, 0.56: -5.69, 0.62: -5.86 | 0.454 | 0.356 | 0.494 | 0.064 |
-| 32 MHz, 40 Ω | ff_hot | 0.50: +0.31, 0.56: -3.45, 0.62: -5.77 | 0.505 | 0.427 | 0.553 | 0.028 |
-| 20 MHz, 40 Ω | tt | 0.50: +3.76, 0.56: +0.48, 0.62: -1.96 | 0.572 | 0.416 | 0.533 | 0.037 |
-| 20 MHz, 40 Ω | ss_cold | 0.50: +4.53, 0.56: +0.98, 0.62: -1.61 | 0.583 | 0.383 | 0.512 | 0.107 |
-| 20 MHz, 40 Ω | ss_hot | 0.50: +8.84, 0.56: +5.22, 0.62: +2.14, 0.66: +0.45, 0.72: -1.66, 0.78: -3.06 | 0.673 | 0.474 | 0.599 | 0.038 |
-| 20 MHz, 40 Ω | ff_cold | 0.40: +5.92, 0.50: -1.21, 0.56: -3.16, 0.62: -3.27 | 0.483 | 0.360 | 0.478 | 0.030 |
-| 20 MHz, 40 Ω | ff_hot | 0.50: +2.09, 0.56: -0.87, 0.62: -2.97 | 0.542 | 0.434 | 0.540 | -0.016 |
-| 16 MHz, 40 Ω | tt | 0.50: +3.63, 0.56: +0.95, 0.62: -1.23 | 0.586 | 0.418 | 0.529 | 0.022 |
-| 16 MHz, 40 Ω | ss_cold | 0.50: +4.03, 0.56: +1.17, 0.62: -0.88 | 0.594 | 0.384 | 0.506 | 0.095 |
-| 16 MHz, 40 Ω | ss_hot | 0.50: +7.21, 0.56: +4.56, 0.62: +2.27, 0.66: +0.93, 0.72: -0.72, 0.78: -1.90 | 0.694 | 0.476 | 0.592 | 0.019 |
-| 16 MHz, 40 Ω | ff_cold | 0.40: +5.20, 0.45: +1.61, 0.50: -0.92, 0.56: -2.07, 0.62: -2.15 | 0.482 | 0.360 | 0.476 | 0.026 |
-| 16 MHz, 40 Ω | ff_hot | 0.50: +2.39, 0.56: -0.02, 0.62: -1.91 | 0.559 | 0.436 | 0.535 | -0.035 |
-| 16 MHz, 40 Ω, C0 1 pF | tt | 0.30: +15.15, 0.38: +5.58, 0.46: -1.38 | 0.444 | 0.419 | 0.524 | 0.008 |
-| 16 MHz, 40 Ω, C0 1 pF | ss_cold | 0.30: +16.12, 0.38: +6.24, 0.46: -0.05 | 0.459 | 0.385 | 0.493 | 0.093 |
-| 16 MHz, 40 Ω, C0 1 pF | ss_hot | 0.30: +21.01, 0.38: +11.56, 0.46: +4.89, 0.52: +1.16, 0.58: -1.54, 0.64: -2.84 | 0.546 | 0.480 | 0.586 | 0.001 |
-| 16 MHz, 40 Ω, C0 1 pF | ff_cold | 0.30: +5.28, 0.38: -2.10, 0.46: -2.60 | 0.357 | 0.362 | 0.474 | 0.009 |
-| 16 MHz, 40 Ω, C0 1 pF | ff_hot | 0.30: +12.11, 0.38: +3.67, 0.46: -2.63 | 0.427 | 0.440 | 0.534 | -0.062 |
-| 8 MHz, 150 Ω | tt | 0.50: +1.30, 0.56: -1.09, 0.62: -2.61 | 0.533 | 0.411 | 0.565 | 0.054 |
-| 8 MHz, 150 Ω | ss_cold | 0.50: +1.71, 0.56: -1.00, 0.62: -2.55 | 0.538 | 0.379 | 0.548 | 0.115 |
-| 8 MHz, 150 Ω | ss_hot | 0.50: +3.51, 0.56: +1.94, 0.62: +0.01, 0.66: -1.14, 0.72: -2.42, 0.78: -2.93 | 0.620 | 0.466 | 0.628 | 0.063 |
-| 8 MHz, 150 Ω | ff_cold | 0.40: +2.86, 0.45: +0.06, 0.50: -2.16, 0.56: -2.90, 0.62: -2.94 | 0.451 | 0.356 | 0.510 | 0.045 |
-| 8 MHz, 150 Ω | ff_hot | 0.50: +0.07, 0.56: -1.81, 0.62: -2.97 | 0.502 | 0.426 | 0.558 | 0.015 |
-| 4 MHz, 150 Ω | tt | 0.50: +1.39, 0.56: +0.12, 0.62: -0.70 | 0.569 | 0.417 | 0.550 | 0.008 |
-| 4 MHz, 150 Ω | ss_cold | 0.50: +1.22, 0.56: -0.08, 0.62: -0.78 | 0.556 | 0.382 | 0.532 | 0.083 |
-| 4 MHz, 150 Ω | ss_hot | 0.50: +2.80, 0.56: +1.72, 0.62: +0.77, 0.66: +0.22, 0.72: -0.46, 0.78: -0.86 | 0.679 | 0.476 | 0.608 | 0.003 |
-| 4 MHz, 150 Ω | ff_cold | 0.40: +2.19, 0.45: +0.65, 0.50: -0.44, 0.56: -0.98, 0.62: -0.99 | 0.480 | 0.361 | 0.494 | 0.006 |
-| 4 MHz, 150 Ω | ff_hot | 0.50: +0.95, 0.56: +0.05, 0.62: -0.63 | 0.564 | 0.435 | 0.548 | -0.049 |
-| 4 MHz, 150 Ω, C0 1 pF | tt | 0.30: +7.10, 0.38: +1.94, 0.46: -0.87 | 0.435 | 0.420 | 0.549 | -0.015 |
-| 4 MHz, 150 Ω, C0 1 pF | ss_cold | 0.30: +7.18, 0.38: +1.86, 0.46: -0.87 | 0.434 | 0.386 | 0.530 | 0.064 |
-| 4 MHz, 150 Ω, C0 1 pF | ss_hot | 0.30: +8.75, 0.38: +4.79, 0.46: +1.85, 0.52: +0.16, 0.58: -0.92, 0.64: -1.27 | 0.529 | 0.479 | 0.604 | -0.022 |
-| 4 MHz, 150 Ω, C0 1 pF | ff_cold | 0.30: +3.10, 0.38: -1.00, 0.46: -1.30 | 0.360 | 0.364 | 0.494 | -0.018 |
-| 4 MHz, 150 Ω, C0 1 pF | ff_hot | 0.30: +5.04, 0.38: +1.57, 0.46: -0.91 | 0.431 | 0.439 | 0.545 | -0.075 |
+| 32 MHz, 40 Ω | tt | 0.54: +0.28, 0.58: -2.62, 0.62: -4.83 | 0.543 | 0.412 | 0.558 | 0.079 |
+| 32 MHz, 40 Ω | ss_cold | 0.55: +0.41, 0.59: -2.77, 0.64: -4.86 | 0.557 | 0.377 | 0.549 | 0.146 |
+| 32 MHz, 40 Ω | ss_hot | 0.64: +0.07, 0.69: -2.74, 0.74: -4.81 | 0.641 | 0.469 | 0.632 | 0.083 |
+| 32 MHz, 40 Ω | ff_cold | 0.45: +0.57, 0.49: -2.45, 0.53: -4.85 | 0.461 | 0.356 | 0.499 | 0.068 |
+| 32 MHz, 40 Ω | ff_hot | 0.51: +0.18, 0.55: -2.37, 0.59: -4.46 | 0.508 | 0.431 | 0.557 | 0.034 |
+| 20 MHz, 40 Ω | tt | 0.57: +0.25, 0.62: -1.80, 0.66: -3.13 | 0.578 | 0.417 | 0.538 | 0.042 |
+| 20 MHz, 40 Ω | ss_cold | 0.58: +0.01, 0.63: -2.02, 0.68: -3.08 | 0.583 | 0.381 | 0.522 | 0.116 |
+| 20 MHz, 40 Ω | ss_hot | 0.67: +0.09, 0.73: -1.85, 0.78: -3.20 | 0.675 | 0.476 | 0.604 | 0.044 |
+| 20 MHz, 40 Ω | ff_cold | 0.48: +0.25, 0.52: -1.96, 0.56: -3.33 | 0.487 | 0.359 | 0.482 | 0.035 |
+| 20 MHz, 40 Ω | ff_hot | 0.54: +0.28, 0.58: -1.63, 0.63: -3.13 | 0.548 | 0.439 | 0.542 | -0.014 |
+| 16 MHz, 40 Ω | tt | 0.59: +0.11, 0.63: -1.57, 0.68: -2.41 | 0.589 | 0.418 | 0.531 | 0.027 |
+| 16 MHz, 40 Ω | ss_cold | 0.51: +3.91, 0.55: +1.85, 0.59: -0.13, 0.64: -1.49, 0.69: -2.22 | 0.591 | 0.381 | 0.512 | 0.106 |
+| 16 MHz, 40 Ω | ss_hot | 0.69: +0.08, 0.75: -1.31, 0.81: -2.15 | 0.697 | 0.478 | 0.596 | 0.025 |
+| 16 MHz, 40 Ω | ff_cold | 0.48: +0.50, 0.52: -1.51, 0.56: -2.27 | 0.492 | 0.360 | 0.476 | 0.026 |
+| 16 MHz, 40 Ω | ff_hot | 0.56: +0.28, 0.60: -1.23, 0.65: -2.34 | 0.567 | 0.441 | 0.538 | -0.035 |
+| 16 MHz, 40 Ω, C0 1 pF | tt | 0.38: +6.77, 0.41: +3.24, 0.48: -2.70, 0.52: -3.15 | 0.447 | 0.419 | 0.519 | 0.013 |
+| 16 MHz, 40 Ω, C0 1 pF | ss_cold | 0.39: +5.31, 0.42: +2.51, 0.46: -0.01, 0.50: -1.82, 0.53: -2.71 | 0.459 | 0.382 | 0.495 | 0.103 |
+| 16 MHz, 40 Ω, C0 1 pF | ss_hot | 0.46: +4.78, 0.50: +2.29, 0.55: -0.06, 0.59: -1.77, 0.63: -3.03 | 0.545 | 0.481 | 0.587 | 0.011 |
+| 16 MHz, 40 Ω, C0 1 pF | ff_cold | 0.30: +6.94, 0.33: +1.94, 0.36: -1.63, 0.39: -2.87, 0.41: -3.06 | 0.344 | 0.359 | 0.472 | 0.026 |
+| 16 MHz, 40 Ω, C0 1 pF | ff_hot | 0.36: +6.01, 0.39: +3.22, 0.43: -0.03, 0.46: -2.87, 0.49: -3.89 | 0.427 | 0.444 | 0.536 | -0.059 |
+| 8 MHz, 150 Ω | tt | 0.53: +0.26, 0.58: -1.40, 0.62: -2.69 | 0.540 | 0.411 | 0.556 | 0.081 |
+| 8 MHz, 150 Ω | ss_cold | 0.54: +0.56, 0.58: -1.08, 0.62: -2.56 | 0.553 | 0.377 | 0.544 | 0.147 |
+| 8 MHz, 150 Ω | ss_hot | 0.62: +0.27, 0.67: -1.10, 0.72: -2.25 | 0.630 | 0.468 | 0.625 | 0.086 |
+| 8 MHz, 150 Ω | ff_cold | 0.45: +0.33, 0.49: -1.42, 0.52: -2.72 | 0.458 | 0.355 | 0.501 | 0.070 |
+| 8 MHz, 150 Ω | ff_hot | 0.43: +2.88, 0.46: +1.59, 0.50: -0.01, 0.54: -1.40, 0.58: -2.47 | 0.502 | 0.429 | 0.553 | 0.032 |
+| 4 MHz, 150 Ω | tt | 0.52: +0.78, 0.57: -0.12, 0.66: -1.31 | 0.563 | 0.416 | 0.538 | 0.040 |
+| 4 MHz, 150 Ω | ss_cold | 0.47: +1.46, 0.51: +0.67, 0.56: -0.25, 0.60: -0.84, 0.65: -1.10 | 0.544 | 0.379 | 0.509 | 0.127 |
+| 4 MHz, 150 Ω | ss_hot | 0.68: +0.02, 0.73: -0.55, 0.79: -0.88 | 0.681 | 0.477 | 0.599 | 0.033 |
+| 4 MHz, 150 Ω | ff_cold | 0.48: +0.07, 0.52: -0.76, 0.56: -1.15 | 0.483 | 0.359 | 0.483 | 0.030 |
+| 4 MHz, 150 Ω | ff_hot | 0.48: +1.24, 0.52: +0.64, 0.56: -0.03, 0.61: -0.46, 0.65: -1.00 | 0.562 | 0.438 | 0.544 | -0.031 |
+| 4 MHz, 150 Ω, C0 1 pF | tt | 0.37: +2.25, 0.40: +0.53, 0.43: -1.16, 0.47: -1.75, 0.51: -1.86 | 0.411 | 0.416 | 0.530 | 0.035 |
+| 4 MHz, 150 Ω, C0 1 pF | ss_cold | 0.37: +1.47, 0.40: +0.01, 0.43: -0.95, 0.47: -1.55, 0.50: -1.57 | 0.400 | 0.378 | 0.485 | 0.136 |
+| 4 MHz, 150 Ω, C0 1 pF | ss_hot | 0.45: +2.35, 0.49: +1.19, 0.53: -0.06, 0.57: -0.85, 0.61: -1.46 | 0.527 | 0.478 | 0.592 | 0.018 |
+| 4 MHz, 150 Ω, C0 1 pF | ff_cold | 0.31: +2.35, 0.33: +0.11, 0.36: -1.10, 0.39: -1.80, 0.42: -1.73 | 0.334 | 0.358 | 0.493 | 0.035 |
+| 4 MHz, 150 Ω, C0 1 pF | ff_hot | 0.37: +2.17, 0.40: +0.95, 0.43: -0.18, 0.47: -1.25, 0.50: -1.90 | 0.426 | 0.441 | 0.541 | -0.060 |
 
 ## What the swings show
 
-The loop holds the differential swing between 0.451 V (8 MHz, ff_cold) and 0.694 V (16 MHz,
+The loop holds the differential swing between 0.458 V (8 MHz, ff_cold) and 0.697 V (16 MHz,
 ss_hot) on the four bench crystals, ±21 % about the middle of that span, against the plan's ±25 %.
 Most of the spread is the set point's own: Vref is a copy of IREF through rppd, which is 10 %
 low at the bcs corners (ff) and 10 % high at the wcs corners (ss), and the followers' rectification
@@ -96,19 +109,26 @@ xin_avg, xout_avg and filt_end of each case). The crystal's preset stays the one
 other transient benches keep FILT at the table's values and their pins at rest.
 
 The committed `benches/pins.inc` comes from `signoff sim signoff/punkel.toml osc` at the five
-corners (punkel_gm extracted, every other block a schematic) on 2026-12-26, itself started from
-the values of two earlier such runs. The next run from it gave these drifts over the last 2 µs
-before duty is read (largest of XIN and XOUT, mV) and FILT's change over the run (mV), range H
-read at 1 and 4 µs and range L at 3 and 9 µs:
+corners (punkel_gm extracted, every other block a schematic) on 2026-12-26, on the crystal
+presets above, itself started from the values of the earlier such runs. The next run from it
+gave these drifts over the last 2 µs before duty is read (largest of XIN and XOUT, mV) and FILT's
+change over the run (mV), range H read at 1 and 4 µs and range L at 3 and 9 µs:
 
 | crystal | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 32 MHz | 1.88 / -0.03 | 0.52 / -0.00 | 0.60 / -0.03 | 2.94 / +0.00 | 1.15 / -0.00 |
-| 16 MHz | 2.34 / -0.01 | 0.55 / -0.01 | 0.47 / +0.01 | 1.13 / -0.03 | 1.64 / -0.03 |
-| 8 MHz | 2.60 / +0.84 | 2.81 / -0.36 | 1.26 / +0.96 | 3.85 / +0.65 | 0.94 / +0.76 |
-| 4 MHz | 0.70 / +0.17 | 5.65 / -0.41 | 0.50 / +0.27 | 0.64 / +0.26 | 0.59 / +0.19 |
-| 16 MHz, C0 1 pF | 3.52 / -0.01 | 0.39 / +0.02 | 1.59 / +0.01 | 1.47 / -0.05 | 2.45 / -0.01 |
-| 4 MHz, C0 1 pF | 1.09 / +0.35 | 1.82 / -2.67 | 0.82 / +0.41 | 1.13 / +0.44 | 0.71 / +0.25 |
+| 32 MHz | 1.69 / -0.03 | 0.91 / -0.00 | 0.56 / +0.05 | 1.98 / -0.04 | 1.03 / +0.05 |
+| 16 MHz | 2.32 / -0.04 | 0.26 / -0.04 | 0.49 / +0.03 | 0.85 / +0.04 | 1.45 / +0.04 |
+| 8 MHz | 2.34 / -0.08 | 1.25 / -0.09 | 1.04 / -0.09 | 3.41 / -0.01 | 1.04 / -0.05 |
+| 4 MHz | 0.84 / +0.05 | 4.10 / -0.53 | 0.51 / +0.01 | 0.76 / -0.00 | 0.34 / -0.04 |
+| 16 MHz, C0 1 pF | 3.34 / +0.03 | 0.30 / +0.01 | 1.60 / +0.01 | 1.51 / +0.00 | 2.42 / -0.01 |
+| 4 MHz, C0 1 pF | 2.05 / +0.03 | 77.58 / +15.17 | 0.88 / +0.02 | 2.70 / +0.06 | 0.59 / +0.00 |
+
+The 4 MHz crystal with C0 = 1 pF at ss_cold does not settle in the bench's window, whatever the
+pins start at: the runs before gave 1.8, −78.5 and then +77.6 mV as each started from the last
+one's end. A 60 µs run of that case shows why: XOUT's average rings by ±50 mV and FILT by ±8 mV
+with a period of about 2 µs, decaying over some 40 µs, a poorly damped mode of the loop and the
+pins' bias that the start excites (`doc/agc_design.md`, Limits). Its duty (49.9 %) is read in the
+ringing; the own row pin_settling reads the four crystals at C0 = 3 pF only.
 
 The mismatch samples start from the nominal values at tt, so their pins and FILT move further;
 the own row pin_settling is read at the corners only. A change to the circuit calls for
