@@ -105,8 +105,11 @@ added D1 to D11 and P1 to P7.
        whole ``signoff run`` with six jobs 29 minutes. With the regulation loop, its mismatch
        row and the drawn core the ``.ci/run`` of commit 961e12e took 31.5 minutes and 235
        CPU-minutes on 8 cores, over the aims; the osc bench (26 runs) and the loop bench (21 runs,
-       16 of them samples) take 80 and 94 of the run minutes, and the ripple bench about 6.5
-       minutes a corner.
+       16 of them samples) took 80 and 94 of the run minutes, and the ripple bench about 6.5
+       minutes a corner. With osc's range H windows shorter (its pins and FILT preset), the
+       mismatch row on the 16 MHz crystal and the own loop rows first, the ``.ci/run`` of commit
+       868ffb4 took 29.0 minutes and 223 CPU-minutes (osc 74.3, loop 75.6, ripple 35.0, start
+       24.0 run-minutes), inside the 30 minutes and still over 200 CPU-minutes.
    * - R10
      - -R was budgeted at nominal MIM, not at the wcs corner.
      - minor
@@ -131,7 +134,10 @@ added D1 to D11 and P1 to P7.
        by a whole amplitude. The preset now circulates the current through Lm, and over the
        last 2 µs before duty is read the averages move by at most 10.6 mV (16 MHz, ff_hot).
        At this amplitude the ripple shift is at most 88.7 ps (16 MHz, ss_cold), inside the
-       100 ps limit, and duty stays within 47.3 to 50.3 %.
+       100 ps limit, and duty stays within 47.3 to 50.3 %. After the loop and slicer changes the
+       osc bench also presets the pins and FILT where it ends (``benches/pins.inc``); the
+       ``.ci/run`` of commit 868ffb4: drift at most 4.2 mV (4 MHz, ss_cold), ripple at most
+       62.5 ps, duty 49.4 to 49.9 %.
      - rows ripple, duty and duty_mismatch at the new presets, and own row pin_settling (at
        most 20 mV of drift).
    * - C2
@@ -210,7 +216,8 @@ added D1 to D11 and P1 to P7.
      - serious
      - The regulation, and the osc bench's small_c0 case: the 16 and 4 MHz crystals with
        C0 = 1 pF.
-     - own row duty_small_c0 at every corner. The ``.ci/run`` of commit 961e12e: 49.7 to 50.1 %.
+     - own row duty_small_c0 at every corner. The ``.ci/run`` of commit 961e12e: 49.7 to 50.1 %;
+       that of 868ffb4: 49.7 to 50.1 %.
    * - D7
      - No bench lowered EN while the crystal rang.
      - minor
@@ -218,8 +225,11 @@ added D1 to D11 and P1 to P7.
      - start prints ``restart_clk_max_pct`` (CLK while EN is low), ``restart_growth`` and
        ``restart_overshoot_pct``. The ``.ci/run`` of commit 961e12e: CLK stays below 0.001 %
        of VDD while EN is low; after EN rises XOUT reaches 0.85 to 1.06 V before the loop takes
-       it back, and the growth 8 µs later is −4.4 to 11.2 /ms. The millisecond record is the
-       model's.
+       it back, and the growth 8 µs later is −4.4 to 11.2 /ms. The restart's second growth
+       window now sits 4 µs after the first and runs at ``trtol=1``, since it stopped on
+       "timestep too small" at ff_cold on the project's runner; the ``.ci/run`` of commit
+       868ffb4: CLK below 0.001 % of VDD, XOUT up to 0.85 to 1.06 V, growth −4.4 to 10.8 /ms.
+       The millisecond record is the model's.
    * - D8
      - ``edges.tcl`` failed on an edge-count mismatch whenever an edge crossed a window end.
      - minor
@@ -301,14 +311,16 @@ added D1 to D11 and P1 to P7.
      - osc prints ``filt_t0_err_mv`` and ``filt_drift_mv``; own rows loop_from_below and
        loop_from_above show growth of opposite signs from 80 % and 120 % of the regulated
        swing at every corner. The ``.ci/run`` of commit 961e12e: FILT starts at its preset and
-       drifts by −9.5 to +0.3 mV over the osc runs.
+       drifts by −9.5 to +0.3 mV over the osc runs. The regulated swings and FILT values were
+       found again on 2026-12-26 (``doc/settled_amplitude.md``), and osc now presets FILT at the
+       value it ends with; other benches keep the recorded values.
    * - P6
      - The top crystal of each range settles barely above the set point, so the loop keeps
        most of the current there.
      - minor
      - Targets 200 µA (H) and 80 µA (L).
-     - idd_h and idd_l at the regulated swing. The ``.ci/run`` of commit 961e12e: idd_h 249 µA
-       and idd_l 95.2 µA at tt (the slicer's stronger second stage and the XOUT canceller
+     - idd_h and idd_l at the regulated swing. The ``.ci/run`` of commit 868ffb4: idd_h 250 µA
+       and idd_l 94.0 µA at tt; that of 961e12e: idd_h 249 µA and idd_l 95.2 µA at tt (the slicer's stronger second stage and the XOUT canceller
        added to the 220 and 86.8 µA before), with the legs at 50 µA each at rest.
    * - P7
      - The model had no state for the pin averages and no stated initial swing.

@@ -19,7 +19,7 @@ bias block, mirrored onto XOUT, takes the same current back out.
 
 An amplitude regulation loop keeps the cascodes working while the crystal swings. It senses
 XOUT's peak through a small capacitor and steers part of the bias block's 10 µA away from the
-legs' mirror, so every crystal settles near 0.25 to 0.28 V a pin (osc bench, CI run below) with the legs' PMOS source and cascode
+legs' mirror, so every crystal settles near 0.25 to 0.29 V a pin (osc bench, CI run below) with the legs' PMOS source and cascode
 saturated over the cycle, instead of clipping at both rails. With no swing the loop asks for the
 full current, so start-up and the small-signal −R are those of the unregulated core.
 
@@ -52,7 +52,7 @@ full current, so start-up and the small-signal −R are those of the unregulated
 ## Results
 
 The figures below come from the `signoff run signoff/punkel.toml` that `.ci/run` made in a clean
-clone of commit 961e12e on 2026-12-26, with punkel_gm drawn and extracted (capacitance only,
+clone of commit 868ffb4 on 2026-12-26, with punkel_gm drawn and extracted (capacitance only,
 parallel fingers merged, `doc/layout.md`) and every other block as a schematic, over the five
 corners and 16 fixed-seed mismatch samples at tt. The worst figure and its corner are given.
 The limits are the specification's, locked in `signoff/punkel.limits.toml`; the rows after the
@@ -63,24 +63,24 @@ stretch rows are our own. `signoff/pending` lists what is not met or not built, 
 | negative resistance, H, 32 MHz, C0 = 3 pF | ≥ 120 Ω | 178.4 Ω | ss_hot | met |
 | negative resistance, L, 8 MHz, C0 = 3 pF | ≥ 450 Ω | 698.2 Ω | ss_hot | met |
 | core bias current change, 1.08 to 1.32 V | ≤ 1 % | 0.68 % | ss_cold | met |
-| edge move under 100 mV, 20 MHz VDD ripple, H | ≤ 100 ps | 63.9 ps (16 MHz) | ss_cold | met |
+| edge move under 100 mV, 20 MHz VDD ripple, H | ≤ 100 ps | 62.5 ps (16 MHz) | ss_cold | met |
 | duty cycle, 4, 8, 16, 32 MHz | 45 to 55 % | 49.4 % | ff_hot | met |
 | duty cycle under mismatch, 16 samples | 45 to 55 % | 47.6 to 53.4 % | tt | met |
-| supply current, H, 32 MHz, oscillating | ≤ 300 µA | 249 µA | tt | met |
-| supply current, L, 8 MHz, oscillating | ≤ 120 µA | 95.2 µA | tt | met |
+| supply current, H, 32 MHz, oscillating | ≤ 300 µA | 250 µA | tt | met |
+| supply current, L, 8 MHz, oscillating | ≤ 120 µA | 94.0 µA | tt | met |
 | model agreement on −R at 32 MHz | ≤ 10 % | not built | | pending |
 | input-referred noise at 32 MHz, at XIN (stretch, .noise estimate) | ≤ 10 nV/√Hz | 3.39 nV/√Hz | ff_hot | met |
-| edge move under ripple (stretch) | ≤ 30 ps | 63.9 ps | ss_cold | missed |
-| envelope growth from 90 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.17/ms (8 MHz) | ff_hot | met |
-| envelope growth in the ripple bench | ≥ 0.1/ms | 1.12/ms | ss_cold | met |
+| edge move under ripple (stretch) | ≤ 30 ps | 62.5 ps | ss_cold | missed |
+| envelope growth from 90 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.16/ms (8 MHz) | ff_hot | met |
+| envelope growth in the ripple bench | ≥ 0.1/ms | 1.46/ms | ss_hot | met |
 | start-up: pin averages within 5 mV after EN rises | ≤ 50 µs | 39.9 µs | ss_cold | met |
 | phase margin of the self-bias loop | ≥ 45° | 70.1° | ss_hot | met |
-| edge swing of a 20 MHz crystal 20 ppm from the ripple, oscillating | ≤ 100 ps | 110.3 ps | ss_cold | missed |
-| pin average drift over the last 2 µs before duty is read | ≤ 20 mV | 21.0 mV (32 MHz) | ss_cold | missed |
+| edge swing of a 20 MHz crystal 20 ppm from the ripple, oscillating (fitted 20 MHz tone) | ≤ 100 ps | 33.6 ps | ff_cold | met |
+| pin average drift over the last 2 µs before duty is read | ≤ 20 mV | 4.2 mV (4 MHz) | ss_cold | met |
 | duty cycle, 16 and 4 MHz with C0 = 1 pF | 45 to 55 % | 49.7 % | ff_hot | met |
-| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.51/ms | ss_hot | met |
-| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.76/ms | ss_hot | met |
-| regulated swing under mismatch, 16 samples, 32 MHz | 85 to 115 % | 102.7 to 107.8 % | tt | met |
+| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.39/ms | ss_hot | met |
+| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.85/ms | ss_cold | met |
+| regulated swing under mismatch, 16 samples, 16 MHz (straight line from 80 and 120 %) | 85 to 115 % | 102.9 to 110.8 % | tt | met |
 
 The drawn core alone (`signoff run signoff/punkel_core.toml`, on signoff's own extraction) holds
 DRC, LVS and negr_h at every corner; its layout fault is caught. The supply current at rest, with
@@ -91,9 +91,10 @@ own regulated swing and the loop's filter node at its regulated value
 bench also starts the pins and FILT at the values it ends with (`benches/pins.inc`). The loop
 bench's swing_pct, a straight line between the growth at 80 % and at 120 %, reads about 5 %
 (32 MHz) to 9 % (16 MHz) above where the growth crosses zero. At tt the
-32 MHz crystal swings 0.50 V peak to peak on XIN and 0.55 V on XOUT. The ripple phase sweep and
-the crossings are outside CI (`doc/crossings.md`, design review D2). That `.ci/run` took 31.5
-minutes on 8 cores and 235 CPU-minutes, over the 30-minute and 200 CPU-minute aims.
+32 MHz crystal swings 0.51 V peak to peak on XIN and 0.56 V on XOUT. The ripple phase sweep and
+the crossings are outside CI (`doc/crossings.md`, design review D2). That `.ci/run` took 29.0
+minutes on 8 cores and 223 CPU-minutes: inside the 30-minute aim, over the 200 CPU-minute one
+(`doc/failures.md`, CI ran over its half hour).
 
 The drawn core is shown below (`doc/layout.md`).
 

@@ -182,6 +182,8 @@ At the ss and ff corners the bench's figure is no longer set by the port's 20 MH
 | ff_cold | 64.0 | 54.4 | 38.3 | 32.6 |
 | ff_hot | 89.8 | 68.1 | 22.9 | 17.3 |
 
+The `.ci/run` of commit 868ffb4 (presets found again) reads edge_20ppm_ps from 16.3 ps (tt) to 33.6 ps (ff_cold), where the plain sum reads up to 137.2 ps (ss_cold) and the `.ac` at rest up to 59.9 ps.
+
 ## Limits
 
 - At ff_hot XOUT rests at 0.380 V, and the input device sits 40 mV below its vdss (the diode-side source 1 mV below). Only the slow corners are held to the saturation rule.

@@ -218,7 +218,12 @@ at ff_cold and from 152.7 to 77.2 ps at ss_cold (punkel_gm extracted). At the ss
 the bench's rippled-minus-clean port still drifts after the 50 mV mean step and carries a growing
 16 MHz difference, which `benches/phasor.tcl` adds into its 20 MHz sum. A scratch fit that
 removes both read about 16 µV (11 ps) at ss_cold, so most of the 77 ps left is the bench's and
-not the circuit's. The bench keeps its plain sum for now, which errs on either side.
+not the circuit's. The bench kept its plain sum then, which errs on either side.
+
+The third attempt fixed the bench: `benches/phasor.tcl` now fits the 20 MHz tone by least
+squares beside a quadratic drift, a 16 MHz tone of quadratic amplitude and the 4 and 36 MHz
+products, and prints the plain sum beside it. The `.ci/run` of commit 868ffb4 reads 16.3 to
+33.6 ps (ff_cold), met; the plain sum there reads up to 137.2 ps (ss_cold).
 
 ## The detector's offset moves the regulated swing under mismatch
 
