@@ -53,12 +53,12 @@ Cbufload clkbuf 0 5f
 
 .control
 * cases 1 to 4: 32, 16, 8 and 4 MHz; crystal frequency, Lm, Cm, ESR, range, growth window start, end
-* The crystal, FILT and the pin averages all start at the state the bench ends in
-* (benches/preset.inc and benches/pins.inc), so range H reads from 1 us on. In range L FILT
+* cases 5 and 6: the 16 and 4 MHz crystals with 1 pF of shunt capacitance, where -R is highest
+* The crystal starts at 90 % of its swing (benches/preset.inc), FILT and the pin averages at the
+* values the bench ends with there (benches/pins.inc), so range H reads from 1 us on. In range L FILT
 * still jumps by about 20 mV in the first us and XOUT's average dips by up to 0.1 V at ss_cold,
 * coming back over about 10 us, so range L keeps its windows at 3 and 9 us. pin_drift_mv shows
 * how well the pins have settled.
-* cases 5 and 6: the 16 and 4 MHz crystals with 1 pF of shunt capacitance, where -R is highest
 op
 if v(smallc0flag) > 0.5
   set cases = ( 5 6 )

@@ -31,12 +31,29 @@ proc phasor::read_wave {path} {
     return $wave
 }
 
-# Amplitude of the component at freq of (other - reference) over [from, to), which must hold
-# whole periods of freq. Both waves must share one time grid.
-proc phasor::amplitude {reference other freq from to} {
+# Times and differences (other - reference) of the samples in [from, to). Both waves must share
+# one time grid.
+proc phasor::window {reference other from to} {
     if {[llength $reference] != [llength $other]} {
         error "phasor: [llength $reference] samples against [llength $other]"
     }
+    set samples {}
+    foreach one $reference two $other {
+        lassign $one time first
+        lassign $two time_other second
+        if {abs($time - $time_other) > 1e-15} {
+            error "phasor: the runs' time grids differ at $time s"
+        }
+        if {$time >= $from - 1e-15 && $time < $to - 1e-15} {
+            lappend samples $time [expr {$second - $first}]
+        }
+    }
+    return $samples
+}
+
+# Amplitude of the component at freq of (other - reference) over [from, to), which must hold
+# whole periods of freq. Both waves must share one time grid.
+proc phasor::amplitude {reference other freq from to} {
     set periods [expr {($to - $from)*$freq}]
     if {$periods < 1 || abs($periods - round($periods)) > 1e-3} {
         error "phasor: the window holds [format %.4f $periods] periods of $freq Hz, not a whole number"
@@ -45,16 +62,7 @@ proc phasor::amplitude {reference other freq from to} {
     set in_phase 0.0
     set quadrature 0.0
     set count 0
-    foreach one $reference two $other {
-        lassign $one time first
-        lassign $two time_other second
-        if {abs($time - $time_other) > 1e-15} {
-            error "phasor: the runs' time grids differ at $time s"
-        }
-        if {$time < $from - 1e-15 || $time >= $to - 1e-15} {
-            continue
-        }
-        set difference [expr {$second - $first}]
+    foreach {time difference} [window $reference $other $from $to] {
         set in_phase [expr {$in_phase + $difference*cos($omega*$time)}]
         set quadrature [expr {$quadrature + $difference*sin($omega*$time)}]
         incr count
@@ -111,9 +119,6 @@ proc phasor::solve {a b} {
 # (the oscillation's amplitude and phase settling after a supply step), and the steady mixing
 # products at freq - carrier and freq + carrier, which the drift terms would otherwise bend.
 proc phasor::fitted {reference other freq carrier from to} {
-    if {[llength $reference] != [llength $other]} {
-        error "phasor: [llength $reference] samples against [llength $other]"
-    }
     if {$to <= $from} {
         error "phasor: the window $from to $to s is empty"
     }
@@ -126,15 +131,7 @@ proc phasor::fitted {reference other freq carrier from to} {
     set normal [lrepeat $size [lrepeat $size 0.0]]
     set right [lrepeat $size 0.0]
     set count 0
-    foreach one $reference two $other {
-        lassign $one time first
-        lassign $two time_other second
-        if {abs($time - $time_other) > 1e-15} {
-            error "phasor: the runs' time grids differ at $time s"
-        }
-        if {$time < $from - 1e-15 || $time >= $to - 1e-15} {
-            continue
-        }
+    foreach {time difference} [window $reference $other $from $to] {
         set x [expr {($time - $middle)/$span}]
         set c [expr {cos($two_pi*$carrier*$time)}]
         set s [expr {sin($two_pi*$carrier*$time)}]
@@ -143,7 +140,6 @@ proc phasor::fitted {reference other freq carrier from to} {
                      [expr {cos($two_pi*$low*$time)}] [expr {sin($two_pi*$low*$time)}] \
                      [expr {cos($two_pi*$high*$time)}] [expr {sin($two_pi*$high*$time)}] \
                      [expr {cos($two_pi*$freq*$time)}] [expr {sin($two_pi*$freq*$time)}]]
-        set difference [expr {$second - $first}]
         for {set i 0} {$i < $size} {incr i} {
             set ri [lindex $row $i]
             lset right $i [expr {[lindex $right $i] + $ri*$difference}]

@@ -85,12 +85,13 @@ stretch rows are our own. `signoff/pending` lists what is not met or not built, 
 The drawn core alone (`signoff run signoff/punkel_core.toml`, on signoff's own extraction) holds
 DRC, LVS and negr_h at every corner; its layout fault is caught. The supply current at rest, with
 no swing, is 246 µA in range H and 96 µA in range L for the core with its bias and reference, plus
-15 and 4 µA for the slicer (ibias, tt). Every transient bench presets each crystal at 90 % of its
+15 and 4 µA for the slicer (ibias at tt in the same CI run). Every transient bench presets each crystal at 90 % of its
 own regulated swing and the loop's filter node at its regulated value
 (`doc/settled_amplitude.md`, found again on the present cells with punkel_gm extracted); the osc
 bench also starts the pins and FILT at the values it ends with (`benches/pins.inc`). The loop
 bench's swing_pct, a straight line between the growth at 80 % and at 120 %, reads about 5 %
-(32 MHz) to 9 % (16 MHz) above where the growth crosses zero. At tt the
+(32 MHz) to 9 % (16 MHz) above where the growth crosses zero (`signoff sim` loop runs and the
+settled runs outside CI at tt, punkel_gm extracted). At tt in the CI run the
 32 MHz crystal swings 0.51 V peak to peak on XIN and 0.56 V on XOUT. The ripple phase sweep and
 the crossings are outside CI (`doc/crossings.md`, design review D2). That `.ci/run` took 29.0
 minutes on 8 cores and 223 CPU-minutes: inside the 30-minute aim, over the 200 CPU-minute one

@@ -129,7 +129,7 @@ While the crystal swings only the legs' PMOS source and cascode must stay satura
 | XPD diode-side source | 270 | 256 | 164 | 166 |
 | XPCD diode-side cascode | −28 | −9 | −91 | −98 |
 
-A later check on the present cells (the osc bench's ss_cold and ss_hot decks of the CI run of commit 961e12e, punkel_gm extracted, with SP1 and SN1 saved, 32 and 16 MHz crystals over the three cycles where duty is read) found XOUT's peak higher than below: 0.605 and 0.571 V at ss_cold, 0.670 and 0.636 V at ss_hot. The source device then keeps at least 0.279 V (ss_cold) and 0.246 V (ss_hot) of Vsd, the cascode at least 0.191 V and 0.154 V, and the input device falls to 8 to 64 mV of Vds at XOUT's trough. Against the at-rest vdss of the table above (0.181 V for the cascode at ss_hot) the cascode is in triode at XOUT's peak at ss_hot; its vdss at the regulated current was not probed. The paragraph below is from the first cut of the loop.
+A later check on the present cells (the osc bench's ss_cold and ss_hot decks of the CI run of commit 961e12e, punkel_gm extracted, with SP1 and SN1 saved, 32 and 16 MHz crystals over the three cycles where duty is read) found XOUT's peak higher than below: 0.605 and 0.571 V at ss_cold, 0.670 and 0.636 V at ss_hot. The source device then keeps at least 0.279 V (ss_cold) and 0.246 V (ss_hot) of Vsd, the cascode at least 0.191 V and 0.154 V, and the input device falls to 8 to 64 mV of Vds at XOUT's trough. Against the at-rest vdss of the table above (0.181 V for the cascode at ss_hot) the cascode is in triode at XOUT's peak at ss_hot; its vdss at the regulated current was not probed. The osc decks of the CI run of commit 868ffb4 (pins and FILT preset where the bench ends, range H read at 1 to 4 µs), run again with SP1 and SN1 saved, put XOUT's peak higher still: 0.668 V (32 MHz) and 0.614 V (16 MHz) at ss_cold, 0.688 and 0.646 V at ss_hot, since the pins now sit at their oscillating averages when duty is read. The cascode then keeps at least 0.138 and 0.153 V of Vsd at ss_cold and 0.149 and 0.144 V at ss_hot, the source device at least 0.274 and 0.242 V. The cascode's vdss at the regulated current, probed on the schematic with `benches/headroom.sp` (16 MHz, largest vdss over the last four cycles), is 0.104 V at ss_cold and 0.154 V at ss_hot, where the bench gives the cascode +100 and −8 mV over the cycle. So at ss_cold the cascode keeps 35 to 50 mV over its vdss at XOUT's peak, and at ss_hot it sits 5 to 10 mV inside triode at the peak, as the Limits below say; these pairs compare vdss from the schematic run with Vsd from the extracted one. The paragraph below is from the first cut of the loop.
 
 XOUT runs from −0.012 to 0.527 V at ss_cold and from −0.017 to 0.612 V at ss_hot. At ss_cold the PMOS pair keeps 100 mV over the whole cycle, as the plan asks. At ss_hot the regulated swing is the highest of all corners (rppd's wcs corner raises the set point by about 10 %) and the leg's PMOS cascode touches triode by 9 mV at XOUT's peak, where it also has the highest vdss. At the regulated current the NMOS cascode and the diode-side cascode XPCD sit in triode even at t = 0, because VCN and VCP keep their full-current values while the legs' Vgs shrink. The diode-side cascode in triode moves the mirror's ratio, which the loop takes up, and its drain is not on XOUT.
 
@@ -187,7 +187,7 @@ The `.ci/run` of commit 868ffb4 (presets found again) reads edge_20ppm_ps from 1
 ## Limits
 
 - At ff_hot XOUT rests at 0.380 V, and the input device sits 40 mV below its vdss (the diode-side source 1 mV below). Only the slow corners are held to the saturation rule.
-- At ss_hot, at the regulated swing, the legs' PMOS cascode touches triode by 9 mV at XOUT's peak (table above).
+- At ss_hot, at the regulated swing, the legs' PMOS cascode touches triode by 9 mV at XOUT's peak (table above), and by about 5 to 10 mV at the osc bench's 32 and 16 MHz peaks with its pins preset (CI run of 868ffb4).
 - In the first cut the output conductance cost more than the 3 % aimed for at the hot corners. An estimate of g/(ωC2)² from Re Y at XOUT (XIN at AC ground, Rfb included) gives 8 Ω in H (4 %) and 22 Ω in L (3 %) at ss_hot, and 29 Ω in H (16 %) and 93 Ω in L (12 %) at ff_hot. The −R figures above already include this loss.
 - The MN and VCP sinks have no cascode. The IBP sink's cascode (now under the loop's steering pair, node IBS) is near the edge of saturation at ss_cold at full current, which raises the ibias figure there (`doc/agc_design.md`). At the crossing ss, −40 °C with bcs passives, ibias reads 0.93 % against the 1 % limit.
 - The ripple canceller is matched to the cascodes' overlap and junction capacitance of the schematic and the extracted core. A change to the PMOS cascodes or their wiring needs XCX sized again from the pull bench at ss_cold. It was checked at the five corners, not under mismatch.

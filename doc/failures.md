@@ -341,3 +341,15 @@ the first instead of 8. The clean-clone `.ci/run` of 32bbc66 then took 29.8 minu
 CPU-minutes (loop 74.3 run-minutes, osc 74.7, ripple 37.0, start 23.8), still over the
 200 CPU-minute aim. Listing the benches longest first in that commit changed nothing, since the
 rows set the order; the own loop rows now come before the other own rows instead.
+
+## The loop bench's swing figure read 5 to 10 % high
+
+The loop bench read the nominal regulated swing at 105.8 % (32 MHz) and 109.5 % (16 MHz) of the
+recorded one at tt, which looked like stale records. The records were found again on
+2026-12-26 with growth read at the loop bench's own windows (`doc/settled_amplitude.md`): they
+lay within 1 % of where the growth now crosses zero at tt. The cause is the bench's straight
+line between the growth at 80 % and at 120 % of the swing: growth rises steeply below the set
+point (+9.8/ms at 80 %) and falls gently above it (−5.4/ms at 120 %), so the line crosses zero
+high. Not fixed: a third preset or a closer bracket would remove the bias at half as much loop
+time again. The own row swing_mismatch (85 to 115 %) keeps the bias in its level; its spread
+under mismatch is not affected.
