@@ -1,0 +1,102 @@
+#!/usr/bin/env bash
+# punkel model bench: block runs at the corner, the parameter file, the model in Icarus
+set -euo pipefail
+
+fail() {
+    echo "model: $*" >&2
+    exit 1
+}
+
+for var in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP PDK_ROOT; do
+    [ -n "${!var:-}" ] || fail "$var is not set (run through signoff, or see make model)"
+done
+for tool in ngspice iverilog vvp python3; do
+    command -v "$tool" >/dev/null || fail "$tool is missing"
+done
+root=$(pwd)
+dir=$SIGNOFF_DIR
+corner=$SIGNOFF_CORNER
+[ -f "$SIGNOFF_HEADER" ] || fail "no header $SIGNOFF_HEADER"
+[ -f "$SIGNOFF_NETLIST" ] || fail "no netlist $SIGNOFF_NETLIST"
+stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
+[ -f "$stdcells" ] || fail "no standard cells at $stdcells"
+mkdir -p "$dir"
+
+# one thread a run, the kit's compact models
+{
+    echo "set num_threads=1"
+    echo "set ng_nomodcheck"
+    echo "set numdgt=10"
+    for model in psp103 psp103_nqs r3_cmc mosvar; do
+        [ -f "$osdi/$model.osdi" ] || fail "no $osdi/$model.osdi"
+        echo "osdi $osdi/$model.osdi"
+    done
+} > "$dir/.spiceinit"
+
+# block decks: the run's header and cells, then what each block needs around it
+deck() {
+    local name=$1
+    shift
+    {
+        echo "* punkel model block run $name at $corner"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        for extra in "$@"; do
+            echo ".include $extra"
+        done
+        echo ".include $root/benches/iref.inc"
+        tail -n +2 "$root/model/$name.sp"
+    } > "$dir/$name.sp"
+}
+deck ac "$root/cells/punkel.spice" "$stdcells"
+deck grid
+deck det
+deck slicer "$stdcells"
+
+# the four runs side by side, each on one thread
+declare -A pids
+for name in ac grid det slicer; do
+    (cd "$dir" && exec ngspice -b "$name.sp" > "$name.log" 2>&1) &
+    pids[$name]=$!
+done
+status=0
+for name in ac grid det slicer; do
+    if ! wait "${pids[$name]}"; then
+        echo "model: ngspice stopped with an error on $name, see $dir/$name.log" >&2
+        status=1
+    fi
+done
+[ $status -eq 0 ] || exit 1
+
+params=$dir/punkel_$corner.par
+python3 "$root/model/params.py" "$dir" "$params" "$corner" "$SIGNOFF_VDD" "$SIGNOFF_TEMP" >&2 \
+    || fail "no parameter file"
+
+# the model, its own testbench, then the bench crystals
+iverilog -g2012 -o "$dir/punkel_run.vvp" "$root/model/punkel.sv" "$root/model/punkel_run.sv" \
+    || fail "the model does not compile"
+iverilog -g2012 -o "$dir/punkel_tb.vvp" "$root/model/punkel.sv" "$root/model/punkel_tb.sv" \
+    || fail "the testbench does not compile"
+(cd "$dir" && vvp -n punkel_tb.vvp +params="$params" > testbench.log 2>&1) \
+    || fail "the model's testbench failed at $corner, see $dir/testbench.log"
+
+# name, series resonance, Cm, ESR, range, run length
+crystals=(
+    "h32 32.0e6 6e-15 40 1 2.5e-3"
+    "h16 16.0e6 8e-15 40 1 2.5e-3"
+    "l8 8.0e6 12e-15 150 0 4e-3"
+    "l4 4.0e6 12e-15 150 0 4e-3"
+)
+: > "$dir/model_figures.txt"
+for line in "${crystals[@]}"; do
+    read -r name freq cm esr range tstop <<< "$line"
+    (cd "$dir" && vvp -n punkel_run.vvp +params="$params" +name="$name" +f="$freq" +cm="$cm" \
+        +esr="$esr" +c0=3e-12 +range="$range" +tstop="$tstop" +csv="$dir/$name.csv" > "run_$name.log" 2>&1) \
+        || fail "the model's run on the $name crystal failed, see $dir/run_$name.log"
+    grep '=' "$dir/run_$name.log" >> "$dir/model_figures.txt" || fail "no figures in $dir/run_$name.log"
+done
+
+cat "$dir/model_figures.txt"
+python3 "$root/model/compare.py" "$dir/model_figures.txt" "$params" "$root/benches/preset.inc" "$corner" \
+    || fail "no comparison with the transistors"

@@ -1,0 +1,87 @@
+# Real-number model
+
+`model/punkel.sv` is a real-number SystemVerilog model of the macro for the microcontroller's own
+simulations. It has the macro's logic pins (EN, RANGE, CLK) and two real outputs, the
+differential pin swing and the supply current. The crystal is given as parameters (series
+resonance, Cm, ESR, C0, and the pad and board capacitance of each pin, 1 pF by default). Every
+figure of the circuit comes from a parameter file that the model bench writes at one corner from
+short block runs of the transistors, so the model follows the cells as they are.
+
+## Equations
+
+The model steps four states every 20 ns.
+
+| state | equation |
+|---|---|
+| motional current amplitude Im | dIm/dt = Im (Rneg − ESR) / (2 Lm) |
+| pin averages Vi, Vo | C1t dVi/dt + Cb d(Vi − Vo)/dt = (Vo − Vi)/Rfb, and C2t dVo/dt + Cb d(Vo − Vi)/dt = Iavg − (Vo − Vi)/Rfb |
+| loop filter node FILT | attacks towards FILT(A) with the detector's time constant, and falls no faster than its bleed |
+
+Rneg is −Re Z of the port, Z = (Y1 + Y2 + Gm) / (Y1 Y2 + Yf (Y1 + Y2 + Gm)), with the pin
+admittances Y1, Y2 and the bridge Yf taken from an .ac of the whole macro at rest, plus the
+crystal's C0 and the pads. Gm and Iavg come from a describing function: the model follows XIN
+and XOUT in antiphase about their averages through a grid of the transconductor's DC current
+over both pin voltages and IBP, and takes the fundamental and the mean of that current. The pin
+amplitudes follow from Im through the same port. The loop's detector table gives FILT against
+XOUT's amplitude and IBP against FILT, from the agc block driven by a sine on XOUT. The averages
+settle through Rfb in about 12 µs with a lightly damped ring near 0.5 MHz, so they are stepped
+with a trapezoidal rule, which adds no damping of its own. CLK runs at the load-pulled frequency
+once the swing passes the slicer's threshold, and stays low while EN is low.
+
+The start-up time is counted from 1 mV of motional voltage (the amplitude across Lm, the
+quantity `benches/xtal.inc` carries on `mref`), since it depends on that start logarithmically.
+
+## Parameters and the model bench
+
+`benches/model.sh` runs four decks at the corner that signoff gives it, on signoff's own header
+and cells (punkel_gm extracted, the other blocks as schematics), one ngspice thread each.
+
+| deck | what it gives |
+|---|---|
+| `model/ac.sp` | operating point and supply current of the whole macro at rest, the pins' impedance matrix at 32 MHz (H) and 8 MHz (L) with C0 = 3 pF and 1 pF pads, the transistors' −R from the same matrix, the current with EN low |
+| `model/grid.sp` | the transconductor with its bias block, pins held by sources: current into XOUT and the legs' supply current on a 20 mV by 40 mV grid of XIN and XOUT at six IBP values; the feedback resistor at DC |
+| `model/det.sp` | the loop (bias, agc, and the transconductor as IBP's load): FILT and IBP against XOUT's amplitude at 32 and 4 MHz, and the attack and release |
+| `model/slicer.sp` | the slicer's threshold as the swing ramps up, and its supply current balanced, toggling and latched |
+
+`model/params.py` writes the parameter file (format in `model/params.md`), and
+`model/compare.py` compares the model's runs with the transistors. The bench then runs the
+model's own testbench (`model/punkel_tb.sv`) and the run harness (`model/punkel_run.sv`) on the
+four bench crystals (32, 16, 8 and 4 MHz, C0 = 3 pF) for 2.5 ms (H) or 4 ms (L). It prints the
+figures below and stops with an error when any run fails.
+
+| figure | meaning |
+|---|---|
+| `rneg_err_pct` | the model's small-signal −R on the 32 MHz crystal against the transistors' from ac.sp (row model_agree) |
+| `rneg_l_err_pct` | the same on the 8 MHz crystal in range L |
+| `swing_err_pct` | worst deviation of the settled swing from the transistors' recorded swing at the corner (`benches/preset.inc`), over the four crystals |
+| `overshoot_pct`, `settle_pct` | worst overshoot after EN, and worst movement over the last fifth of the run |
+| `startup_NAME_us` | EN to 90 % of the settled swing from 1 mV of motional voltage |
+| `idd_NAME_ua`, `drive_NAME_uw` | settled supply current and the crystal's drive level, ½ Im² ESR |
+
+`make model` runs the model's tests on synthetic parameter files (`tests/model.test`) and the
+model bench at tt into `build/model`.
+
+## Agreement and limits
+
+At tt (`signoff sim signoff/punkel.toml model --corner tt`, 2026-12-26) the model's small-signal
+−R is 233.8 Ω against the transistors' 234.5 Ω at 32 MHz, and 912.7 Ω against 913.1 Ω at 8 MHz.
+That agreement is close by construction, since the pin admittances come from the same .ac. What
+it tests is the DC grid's transconductance against the transistors' at 32 MHz, and the
+formula.
+
+The model's large-signal −R is higher than the transistors'. A scratch run at tt drove a
+sinusoidal motional current of 0.84 mA through the port of the macro with IBP forced to 7.49 µA
+(the loop's value in a transistor osc run on the 32 MHz crystal) and its pins free. After 20 µs it
+read −R = 74.6 Ω at 0.56 V of swing, while the describing function at the same pin averages gives
+94 Ω. Driving the transconductor alone with the same pin sines at 32 MHz and at 1 MHz showed that
+its fundamental current falls by only 6 % with frequency and gains a quadrature part of 15 %,
+so most of the difference lies in the waveforms, which are not sinusoidal at XOUT's trough. The
+model's loop therefore settles where it needs less current. On the 32 MHz crystal at tt it holds
+IBP near 4 µA and draws 179 µA, while the transistor osc bench, which reads 1 to 4 µs after a
+preset at 90 % of the swing, shows IBP near 7.5 µA and 250 µA. The swings still agree within
+15 % at every corner, because the loop's gain is high: from 2.4 % (ss_hot) to 13.1 % (ff_hot, 8 MHz).
+
+While the pins' averages come back after EN rises on a crystal that is still ringing, the
+describing function follows XOUT above VDD, where the grid ends and the current is extrapolated
+along its last slope. The pin swing then jumps for about a microsecond. The motional amplitude,
+which is what overdrives the crystal, does not, so the overshoot checks read it.
