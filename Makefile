@@ -50,9 +50,10 @@ pex: layout
 	@test -n "$(CORNERS_$(CORNER))" || { echo "make pex: unknown corner '$(CORNER)' (tt, ss, ff, ss_cold, ss_hot, ff_cold, ff_hot)" >&2; exit 2; }
 	signoff sim $(CONFIG) negr osc --corner $(CORNERS_$(CORNER)) --samples 0 -j 2 --out build/layout/pex/$(CORNER)
 
-# the model's own tests on synthetic parameters, then its bench at tt: block runs, parameter file,
-# testbench and the four bench crystals (build/model/spec/model/tt holds the envelopes)
-model:
+# the model's own tests on synthetic parameters, then its bench at tt on the extracted core: block
+# runs, parameter file, testbench and the four bench crystals (build/model/spec/model/tt holds the
+# envelopes)
+model: layout
 	@out=$$(tclsh tests/model.test 2>&1); echo "$$out"; \
 	    echo "$$out" | grep -Eq "Total[[:space:]]+[0-9]+[[:space:]]+Passed[[:space:]]+[0-9]+[[:space:]]+Skipped[[:space:]]+0[[:space:]]+Failed[[:space:]]+0"
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model

@@ -22,6 +22,8 @@ stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 [ -f "$stdcells" ] || fail "no standard cells at $stdcells"
 mkdir -p "$dir"
+grep -q "vs_h32_${corner}=" "$root/benches/preset.inc" \
+    || fail "no recorded swings for corner '$corner' in benches/preset.inc"
 
 # one thread a run, the kit's compact models
 {

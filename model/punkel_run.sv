@@ -19,7 +19,7 @@ module punkel_run;
     bit failed = 1'b0;
 
     // envelope samples
-    real at[$], swing_at[$], rneg_at[$], idd_at[$], motional_at[$];
+    real at[$], swing_at[$], rneg_at[$], idd_at[$], motional_at[$], vin_at[$], vout_at[$];
     real next_sample = 0.0, next_csv = 0.0;
 
     // CLK over the last 10 %
@@ -72,6 +72,8 @@ module punkel_run;
             rneg_at.push_back(model.rneg);
             idd_at.push_back(idd);
             motional_at.push_back(model.motional);
+            vin_at.push_back(model.vin_avg);
+            vout_at.push_back(model.vout_avg);
             if (swing != swing || idd != idd) begin
                 error("swing or idd is not a number");
                 $fatal(1, "punkel_run: bad model output");
@@ -100,6 +102,7 @@ module punkel_run;
 
     initial begin
         real settled, crossing, peak, worst, supply, drive, im, rneg, rneg_time;
+        real vin_final, vout_final, pins_time;
         integer count, first, i;
         #0;
         #(tstop);
@@ -150,7 +153,23 @@ module punkel_run;
             rneg_time = at[i] - EN_TIME;
         end
 
+        // Pin averages within 5 mV of their values 80 us after EN, as the transistor start bench
+        // reads them; the swing is still far below the slicer's threshold then.
+        vin_final = 0.0;
+        vout_final = 0.0;
+        foreach (at[i])
+            if (at[i] <= EN_TIME + 80e-6) begin
+                vin_final = vin_at[i];
+                vout_final = vout_at[i];
+            end
+        pins_time = 0.0;
+        foreach (at[i])
+            if (at[i] > EN_TIME && at[i] <= EN_TIME + 80e-6
+                && ($abs(vin_at[i] - vin_final) > 5e-3 || $abs(vout_at[i] - vout_final) > 5e-3))
+                pins_time = at[i] - EN_TIME;
+
         $display("rneg_%s = %.6g", name, rneg);
+        $display("pins_settle_%s_us = %.4g", name, pins_time * 1e6);
         $display("rneg_%s_at_us = %.4g", name, rneg_time * 1e6);
         if (crossing >= 0.0) $display("startup_%s_us = %.6g", name, (crossing - EN_TIME) * 1e6);
         $display("swing_%s = %.6g", name, settled);

@@ -104,9 +104,10 @@ The drawn core is shown below (`doc/layout.md`).
 ## Using it
 
 The project needs these tools, which come with the machine and are not installed by the
-project: ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command. `.ci/run` installs the rest (Tcl and make) from
-Debian's packages. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off;
+project: ngspice 45, Magic, Icarus Verilog 13, KLayout's Python module (`$PYTHON_EXE`), the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `.ci/run` installs the rest
+(Tcl, make and Python 3) from Debian's packages; the plot scripts also need gnuplot
+(`gnuplot-nox`), which CI does not run. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
@@ -115,24 +116,27 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 | `make layout` | draws punkel_gm with `layout/punkel_gm.tcl` into `build/layout/punkel_gm.gds`, and extracts it with parallel fingers merged into `build/layout/punkel_gm_merged.spice` (`layout/flatten.py`, `layout/extract.tcl`, `layout/merged.py`) |
 | `make lvs` | the kit's DRC and the match on the drawn core (`signoff run signoff/punkel_core.toml --only drc,lvs`), then our own LU.b and wide-line spacing script |
 | `make pex CORNER=tt` | negr and osc on the extracted core at that corner |
+| `make model` | the model's own tests on synthetic parameter files, then the model bench at tt: block runs, parameter file, the model's testbench and the four bench crystals in Icarus (`doc/model.md`) |
 | `make ripple-phase CORNER=ss_cold` | outside CI: the ripple bench at four ripple delays a crystal, with the worst slot |
 | `make test` | our own tests, `make layout`, `signoff run` on each configuration in `signoff/`, then `signoff/pending`, closing with `N passed, N failed` |
 
-`make model` is not built yet and stops with an error. Runs outside CI that feed the benches
+Runs outside CI that feed the benches
 and notes: `sh benches/settled.sh CORNER CASE "VX ..."` with `benches/settled_table.py` (the
 regulated swings in `benches/preset.inc`), `python3 benches/pins_table.py FOLDER` (the osc
 bench's pin and FILT presets in `benches/pins.inc`, from an osc run folder), and
 `sh benches/schematic_run.sh CORNER BENCH` (any deck on the schematics at a locked corner or at
 a crossing, for example `headroom`; `GM=extracted` takes punkel_gm from `make layout`'s merged
-extraction).
+extraction). The datasheet's plots are drawn by the scripts in `doc/plots/` from runs that its
+README names.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | one block a file: `punkel_bias`, `punkel_gm`, `punkel_agc`, `punkel_rfb`, `punkel_slicer` and the top `punkel` |
-| `benches/` | ngspice decks (negr, osc, ibias, ripple, pull, start, stab, noise, loop, and headroom and padneg outside CI), the bench crystal, reference source, presets and corner lookup, `edges.tcl` (the ripple bench's edge comparison), `phasor.tcl` (the pull bench's 20 MHz component, fitted beside the oscillation's drift), the scripts that find the regulated swings, and `pins_table.py`, which writes the osc bench's pin and FILT presets (`pins.inc`) from an osc run |
+| `benches/` | ngspice decks (negr, osc, ibias, ripple, pull, start, stab, noise, loop, and headroom, padneg and rneg_sweep outside CI), the model bench `model.sh`, the bench crystal, reference source, presets and corner lookup, `edges.tcl` (the ripple bench's edge comparison), `phasor.tcl` (the pull bench's 20 MHz component, fitted beside the oscillation's drift), the scripts that find the regulated swings, and `pins_table.py`, which writes the osc bench's pin and FILT presets (`pins.inc`) from an osc run |
 | `layout/` | `punkel_gm.tcl` (the drawn core), `fix_rhigh.py`, `rules.py` (LU.b and wide-line spacing), `render.py`, the merged extraction (`flatten.py`, `extract.tcl`, `merged.py`) |
+| `model/` | the real-number model `punkel.sv`, its testbench `punkel_tb.sv` and run harness `punkel_run.sv`, the block decks it takes its parameters from (`ac.sp`, `grid.sp`, `det.sp`, `slicer.sp`), `params.py`, which writes the parameter file (`params.md`), and `compare.py` |
 | `signoff/` | the configurations `punkel.toml` and `punkel_core.toml`, the locked limits, `pending` |
-| `tests/` | tests of `edges.tcl`, `phasor.tcl`, `pins_table.py`, `rules.py` and `merged.py`, `cases/` (own inputs), `faults/` (planted bugs as patches) |
-| `doc/` | design review, design notes for the core, the loop, the slicer and the layout, the regulated swings, design failures |
+| `tests/` | tests of `edges.tcl`, `phasor.tcl`, `pins_table.py`, `rules.py`, `merged.py`, the model and its parameter extraction, `cases/` (own inputs), `faults/` (planted bugs as patches) |
+| `doc/` | the datasheet, design review, design notes for the core, the loop, the slicer, the layout and the model, the regulated swings, design failures, `plots/` (the datasheet's plot scripts) |

@@ -353,3 +353,33 @@ point (+9.8/ms at 80 %) and falls gently above it (−5.4/ms at 120 %), so the l
 high. Not fixed: a third preset or a closer bracket would remove the bias at half as much loop
 time again. The own row swing_mismatch (85 to 115 %) keeps the bias in its level; its spread
 under mismatch is not affected.
+
+## The model's first runs: a restart overshoot, a glitch and a decay check
+
+The model's testbench failed at ff_cold on its restart check: the 16 MHz crystal (C0 = 1 pF)
+read 27 % of overshoot after EN rose again while it still rang. The pin swing, which the check
+read, maps the motional amplitude through the port, and for about a microsecond after EN the
+describing function followed XOUT above VDD, where the transconductor's grid ended and the
+current was extrapolated along its last slope. Gm went negative and the pin swing jumped while
+the motional amplitude did not move. The fix: the overshoot checks read the motional amplitude,
+and the grid now reaches 0.1 V (XIN) and 0.12 V (XOUT) past each rail, so the pins' brief swing
+past the rails is simulated rather than extrapolated. The same grid edge had put a 4 % step into
+the 16 MHz start-up envelope at tt as XOUT's trough neared VSS; it went with the wider grid.
+
+The testbench also held the ring-down with EN low to within 15 % of ESR/2Lm. Once the pins'
+conductances from the .ac entered the port, the dead circuit added 22 Ω to the 40 Ω ESR. The pin
+losses with EN low are not characterised, so the check now asks only that the crystal decays at
+least at ESR/2Lm and at exactly the rate that the model's own port gives.
+
+## The model's loop settles on less current than the transistors'
+
+At tt the model holds the 32 MHz crystal with IBP near 4 µA and 179 µA of supply, where the osc
+bench reads about 7.5 µA and 250 µA 1 to 4 µs after its preset. The swings agree within 6 %. A
+driven transistor run at IBP 7.49 µA read −R = 74.6 Ω at 0.56 V against the describing function's
+94 Ω (`doc/model.md`, Agreement and limits), so the model's large-signal −R reads high, and the
+osc bench's figure is not a settled one either. Adding the pins' losses from the .ac to the port
+moved the small-signal −R from 1.3 % to 0.3 % of the transistors' and the settled swing by
+0.4 %. A dynamic describing function from the transconductor driven at 32 MHz took only 6 % off,
+and a grid twice as fine in XOUT changed nothing. Not fixed: a driven run of the whole macro at a
+few swings would give the large-signal −R directly, at several CPU-minutes a corner, and a
+transistor run long enough to settle the loop would show where it really settles.

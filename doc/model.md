@@ -69,17 +69,22 @@ That agreement is close by construction, since the pin admittances come from the
 it tests is the DC grid's transconductance against the transistors' at 32 MHz, and the
 formula.
 
-The model's large-signal −R is higher than the transistors'. A scratch run at tt drove a
-sinusoidal motional current of 0.84 mA through the port of the macro with IBP forced to 7.49 µA
-(the loop's value in a transistor osc run on the 32 MHz crystal) and its pins free. After 20 µs it
-read −R = 74.6 Ω at 0.56 V of swing, while the describing function at the same pin averages gives
-94 Ω. Driving the transconductor alone with the same pin sines at 32 MHz and at 1 MHz showed that
-its fundamental current falls by only 6 % with frequency and gains a quadrature part of 15 %,
-so most of the difference lies in the waveforms, which are not sinusoidal at XOUT's trough. The
-model's loop therefore settles where it needs less current. On the 32 MHz crystal at tt it holds
-IBP near 4 µA and draws 179 µA, while the transistor osc bench, which reads 1 to 4 µs after a
-preset at 90 % of the swing, shows IBP near 7.5 µA and 250 µA. The swings still agree within
-15 % at every corner, because the loop's gain is high: from 2.4 % (ss_hot) to 13.1 % (ff_hot, 8 MHz).
+The model's large-signal −R reads higher than the transistors' in the one comparison we ran. A
+scratch run at tt drove a sinusoidal motional current of 0.84 mA through the port of the macro,
+with IBP forced to 7.49 µA (the loop's value in a transistor osc run on the 32 MHz crystal) and
+the pins free. Between 20 and 24 µs it read −R = 74.6 Ω at 0.56 V of swing, while the describing
+function at the same pin averages gives 94 Ω. The pin averages were still falling then (XIN's
+from 0.403 V at 12 to 16 µs to 0.372 V), so the figure is indicative. Driving the
+transconductor alone with the same pin sines showed that its fundamental current falls by only
+6 % from 1 to 32 MHz and gains a quadrature part of 15 %, and a grid twice as fine in XOUT moved
+the settled state by under 0.1 %. Most of the difference therefore lies in the waveforms, which
+the describing function takes as sines and which are not sinusoidal at XOUT's trough. The model's
+loop settles where it needs less current: on the 32 MHz crystal at tt it holds IBP near 4 µA and
+draws 179 µA. The transistor osc bench reads 250 µA with IBP near 7.5 µA, but it reads 1 to
+4 µs after a preset at 90 % of the swing, before the loop has settled, and at that IBP the driven
+run still shows −R well above the ESR. The swings agree within 15 % at every corner, because
+the loop's gain is high: from 2.4 % (ss_hot) to 13.1 % (ff_hot, 8 MHz) in the `signoff sim`
+runs of 2026-12-26.
 
 While the pins' averages come back after EN rises on a crystal that is still ringing, the
 describing function follows XOUT above VDD, where the grid ends and the current is extrapolated
