@@ -36,40 +36,47 @@ grep -q "vs_h32_${corner}=" "$root/benches/preset.inc" \
     done
 } > "$dir/.spiceinit"
 
-# block decks: the run's header and cells, then what each block needs around it
+# block decks: the run's header and cells, then what each block needs around it; grid and det
+# run as two halves side by side (part), which params.py reads as one log
 deck() {
-    local name=$1
-    shift
+    local name=$1 out=$2 part=$3
+    shift 3
     {
-        echo "* punkel model block run $name at $corner"
+        echo "* punkel model block run $out at $corner"
         echo ".include $SIGNOFF_HEADER"
         echo ".include $SIGNOFF_NETLIST"
         for extra in "$@"; do
             echo ".include $extra"
         done
         echo ".include $root/benches/iref.inc"
+        echo ".param part=$part"
         tail -n +2 "$root/model/$name.sp"
-    } > "$dir/$name.sp"
+    } > "$dir/$out.sp"
 }
-deck ac "$root/cells/punkel.spice" "$stdcells"
-deck grid
-deck det
-deck slicer "$stdcells"
+deck ac ac 0 "$root/cells/punkel.spice" "$stdcells"
+deck grid grid_h 1
+deck grid grid_l 0
+deck det det_h 0
+deck det det_l 1
+deck slicer slicer 0 "$stdcells"
 
-# the four runs side by side, each on one thread
+# one ngspice thread a run
+runs=(ac grid_h grid_l det_h det_l slicer)
 declare -A pids
-for name in ac grid det slicer; do
+for name in "${runs[@]}"; do
     (cd "$dir" && exec ngspice -b "$name.sp" > "$name.log" 2>&1) &
     pids[$name]=$!
 done
 status=0
-for name in ac grid det slicer; do
+for name in "${runs[@]}"; do
     if ! wait "${pids[$name]}"; then
         echo "model: ngspice stopped with an error on $name, see $dir/$name.log" >&2
         status=1
     fi
 done
 [ $status -eq 0 ] || exit 1
+cat "$dir/grid_h.log" "$dir/grid_l.log" > "$dir/grid.log"
+cat "$dir/det_h.log" "$dir/det_l.log" > "$dir/det.log"
 
 params=$dir/punkel_$corner.par
 python3 "$root/model/params.py" "$dir" "$params" "$corner" "$SIGNOFF_VDD" "$SIGNOFF_TEMP" >&2 \
@@ -80,8 +87,10 @@ iverilog -g2012 -o "$dir/punkel_run.vvp" "$root/model/punkel.sv" "$root/model/pu
     || fail "the model does not compile"
 iverilog -g2012 -o "$dir/punkel_tb.vvp" "$root/model/punkel.sv" "$root/model/punkel_tb.sv" \
     || fail "the testbench does not compile"
-(cd "$dir" && vvp -n punkel_tb.vvp +params="$params" > testbench.log 2>&1) \
-    || fail "the model's testbench failed at $corner, see $dir/testbench.log"
+
+# testbench and the four crystals side by side
+(cd "$dir" && exec vvp -n punkel_tb.vvp +params="$params" > testbench.log 2>&1) &
+tb_pid=$!
 
 # name, series resonance, Cm, ESR, range, run length
 crystals=(
@@ -90,14 +99,31 @@ crystals=(
     "l8 8.0e6 12e-15 150 0 4e-3"
     "l4 4.0e6 12e-15 150 0 4e-3"
 )
-: > "$dir/model_figures.txt"
+names=()
+declare -A run_pids
 for line in "${crystals[@]}"; do
     read -r name freq cm esr range tstop <<< "$line"
-    (cd "$dir" && vvp -n punkel_run.vvp +params="$params" +name="$name" +f="$freq" +cm="$cm" \
-        +esr="$esr" +c0=3e-12 +range="$range" +tstop="$tstop" +csv="$dir/$name.csv" > "run_$name.log" 2>&1) \
-        || fail "the model's run on the $name crystal failed, see $dir/run_$name.log"
-    grep '=' "$dir/run_$name.log" >> "$dir/model_figures.txt" || fail "no figures in $dir/run_$name.log"
+    (cd "$dir" && exec vvp -n punkel_run.vvp +params="$params" +name="$name" +f="$freq" +cm="$cm" \
+        +esr="$esr" +c0=3e-12 +range="$range" +tstop="$tstop" +csv="$dir/$name.csv" > "run_$name.log" 2>&1) &
+    run_pids[$name]=$!
+    names+=("$name")
 done
+status=0
+if ! wait $tb_pid; then
+    echo "model: the model's testbench failed at $corner, see $dir/testbench.log" >&2
+    status=1
+fi
+: > "$dir/model_figures.txt"
+for name in "${names[@]}"; do
+    if ! wait "${run_pids[$name]}"; then
+        echo "model: the model's run on the $name crystal failed, see $dir/run_$name.log" >&2
+        status=1
+    elif ! grep '=' "$dir/run_$name.log" >> "$dir/model_figures.txt"; then
+        echo "model: no figures in $dir/run_$name.log" >&2
+        status=1
+    fi
+done
+[ $status -eq 0 ] || exit 1
 
 cat "$dir/model_figures.txt"
 python3 "$root/model/compare.py" "$dir/model_figures.txt" "$params" "$root/benches/preset.inc" "$corner" \

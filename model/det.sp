@@ -4,6 +4,9 @@
 
 .param fx=32e6 ts=1.25u vin=0.45 vout=0.45
 
+* model.sh runs the deck once a table, part = 0 (32 MHz) or 1 (4 MHz)
+.csparam part={part}
+
 * supplies, reference and static pins
 Vsupply VDD 0 {vdd}
 Xref VDD VDD 0 IREF iref_source
@@ -33,40 +36,42 @@ Vamp amp 0 pwl(0 0 {1*ts} 0 {1*ts+20n} 0.1 {2*ts} 0.1 {2*ts+20n} 0.16 {3*ts} 0.1
 set amps = ( 0 0.1 0.16 0.2 0.22 0.24 0.26 0.27 0.28 0.29 0.3 0.32 0.35 0.4 )
 set j = 0
 foreach f 32e6 4e6
-  alterparam fx = $f
-  reset
-  let tstep = 1/($f*30)
-  let tsv = 1.25e-6
-  let tstop = 17*tsv
-  tran $&tstep $&tstop 0 $&tstep
-  * settled values over the last fifth of each step
-  set k = 0
-  foreach a $amps
-    let t1 = ($k + 0.8)*tsv
-    let t2 = ($k + 1)*tsv
-    meas tran filt_k avg v(xagc.filt) from=$&t1 to=$&t2
-    meas tran ibp_k avg i(Vibp) from=$&t1 to=$&t2
-    echo "det $j $f $a $&filt_k $&ibp_k"
-    let k1 = $k + 1
-    set k = $&k1
+  if part = $j
+    alterparam fx = $f
+    reset
+    let tstep = 1/($f*30)
+    let tsv = 1.25e-6
+    let tstop = 17*tsv
+    tran $&tstep $&tstop 0 $&tstep
+    * settled values over the last fifth of each step
+    set k = 0
+    foreach a $amps
+      let t1 = ($k + 0.8)*tsv
+      let t2 = ($k + 1)*tsv
+      meas tran filt_k avg v(xagc.filt) from=$&t1 to=$&t2
+      meas tran ibp_k avg i(Vibp) from=$&t1 to=$&t2
+      echo "det $j $f $a $&filt_k $&ibp_k"
+      let k1 = $k + 1
+      set k = $&k1
+    end
+    * release: fall rate over the first half us after the drop to 0.2 V
+    let tr1 = 14*tsv + 0.1e-6
+    let tr2 = 14*tsv + 0.6e-6
+    meas tran fr1 find v(xagc.filt) at=$&tr1
+    meas tran fr2 find v(xagc.filt) at=$&tr2
+    let rate = (fr1 - fr2)/0.5e-6
+    echo "release $j $&rate"
+    * attack: 63 % of the rise after the step back to 0.4 V
+    let ta = 16*tsv
+    let tb = 17*tsv
+    meas tran fa0 find v(xagc.filt) at=$&ta
+    let tb0 = tb - 0.5e-6
+    meas tran fa1 avg v(xagc.filt) from=$&tb0 to=$&tb
+    let f63 = fa0 + 0.632*(fa1 - fa0)
+    meas tran t63 when v(xagc.filt)=$&f63 rise=1 td=$&ta
+    let tau = t63 - ta
+    echo "attack $j $&tau"
   end
-  * release: fall rate over the first half us after the drop to 0.2 V
-  let tr1 = 14*tsv + 0.1e-6
-  let tr2 = 14*tsv + 0.6e-6
-  meas tran fr1 find v(xagc.filt) at=$&tr1
-  meas tran fr2 find v(xagc.filt) at=$&tr2
-  let rate = (fr1 - fr2)/0.5e-6
-  echo "release $j $&rate"
-  * attack: 63 % of the rise after the step back to 0.4 V
-  let ta = 16*tsv
-  let tb = 17*tsv
-  meas tran fa0 find v(xagc.filt) at=$&ta
-  let tb0 = tb - 0.5e-6
-  meas tran fa1 avg v(xagc.filt) from=$&tb0 to=$&tb
-  let f63 = fa0 + 0.632*(fa1 - fa0)
-  meas tran t63 when v(xagc.filt)=$&f63 rise=1 td=$&ta
-  let tau = t63 - ta
-  echo "attack $j $&tau"
   let j1 = $j + 1
   set j = $&j1
 end

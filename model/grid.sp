@@ -4,6 +4,9 @@
 
 .param xrange=1 ibp=10u
 
+* model.sh runs the deck once a range, part = 1 (H) or 0 (L)
+.csparam part={part}
+
 * the bias block's own supply, the transconductor's on a meter
 Vsupply VDD 0 {vdd}
 Vgm VDD VDDGM 0
@@ -38,19 +41,23 @@ set vlow = $&vlow
 set vhigh = $&vhigh
 set olow = $&olow
 set ohigh = $&ohigh
-let rfb = 0.1/i(Vrfb)
-echo "rfb $&rfb"
+if part = 1
+  let rfb = 0.1/i(Vrfb)
+  echo "rfb $&rfb"
+end
 foreach rg 1 0
-  alterparam xrange = $rg
-  set k = 0
-  foreach ib 0 2.5e-6 5e-6 7.5e-6 10e-6 11e-6
-    alterparam ibp = $ib
-    reset
-    dc Vxin $vlow $vhigh 0.02 Vxout $olow $ohigh 0.04
-    wrdata grid_{$rg}_{$k}.dat i(Vxout) i(Vgm) v(XOUT)
-    echo "plane $rg $k $ib"
-    let k1 = $k + 1
-    set k = $&k1
+  if part = $rg
+    alterparam xrange = $rg
+    set k = 0
+    foreach ib 0 2.5e-6 5e-6 7.5e-6 10e-6 11e-6
+      alterparam ibp = $ib
+      reset
+      dc Vxin $vlow $vhigh 0.02 Vxout $olow $ohigh 0.04
+      wrdata grid_{$rg}_{$k}.dat i(Vxout) i(Vgm) v(XOUT)
+      echo "plane $rg $k $ib"
+      let k1 = $k + 1
+      set k = $&k1
+    end
   end
 end
 .endc

@@ -34,7 +34,9 @@ quantity `benches/xtal.inc` carries on `mref`), since it depends on that start l
 ## Parameters and the model bench
 
 `benches/model.sh` runs four decks at the corner that signoff gives it, on signoff's own header
-and cells (punkel_gm extracted, the other blocks as schematics), one ngspice thread each.
+and cells (punkel_gm extracted, the other blocks as schematics), one ngspice thread a run. The grid
+and the detector decks each run as two halves side by side (range H and L, 32 and 4 MHz), so six
+ngspice runs share the bench's wall time.
 
 | deck | what it gives |
 |---|---|
@@ -45,8 +47,8 @@ and cells (punkel_gm extracted, the other blocks as schematics), one ngspice thr
 
 `model/params.py` writes the parameter file (format in `model/params.md`), and
 `model/compare.py` compares the model's runs with the transistors. The bench then runs the
-model's own testbench (`model/punkel_tb.sv`) and the run harness (`model/punkel_run.sv`) on the
-four bench crystals (32, 16, 8 and 4 MHz, C0 = 3 pF) for 2.5 ms (H) or 4 ms (L). It prints the
+model's own testbench (`model/punkel_tb.sv`) and, beside it, the run harness
+(`model/punkel_run.sv`) on the four bench crystals (32, 16, 8 and 4 MHz, C0 = 3 pF) for 2.5 ms (H) or 4 ms (L). It prints the
 figures below and stops with an error when any run fails.
 
 | figure | meaning |
