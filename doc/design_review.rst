@@ -284,7 +284,12 @@ added D1 to D11 and P1 to P7.
      - The detector is a peak follower (attack within a cycle or two) with a 2 µs release.
      - A transistor start from half the set point at tt (32 MHz, 90 µs, outside CI): XOUT
        reaches 98 % of its set point at about 40 µs and approaches it from below with no
-       overshoot. The millisecond record is the model's.
+       overshoot. The millisecond record is the model's: own rows model_overshoot and
+       model_settled on the four bench crystals from 1 mV of motional voltage at every corner.
+       The ``.ci/run`` of commit e34413f: overshoot at most 0.053 % (ff_hot), the settled swing
+       moving by at most 0.030 % over the last fifth of the run, start-up 431 to 1650 µs. The
+       model's testbench also drops EN for 50 µs while the 16 MHz crystal rings and checks the
+       overshoot after EN rises again.
    * - P4
      - A plain weak-inversion rectifier settles at a swing proportional to absolute
        temperature.
@@ -321,9 +326,18 @@ added D1 to D11 and P1 to P7.
      - Targets 200 µA (H) and 80 µA (L).
      - idd_h and idd_l at the regulated swing. The ``.ci/run`` of commit 868ffb4: idd_h 250 µA
        and idd_l 94.0 µA at tt; that of 961e12e: idd_h 249 µA and idd_l 95.2 µA at tt (the slicer's stronger second stage and the XOUT canceller
-       added to the 220 and 86.8 µA before), with the legs at 50 µA each at rest.
+       added to the 220 and 86.8 µA before), with the legs at 50 µA each at rest. The osc
+       bench reads 1 to 4 µs after its preset, before the loop has settled; the model, settled,
+       gives 110 to 200 µA (32 MHz) and 72 to 86 µA (8 MHz) over the corners in the
+       ``.ci/run`` of commit e34413f, low because its large-signal −R reads high
+       (``doc/model.md``).
    * - P7
      - The model had no state for the pin averages and no stated initial swing.
      - minor
-     - Both are in the model's plan.
-     - The model is not built yet; it stands in ``signoff/pending``.
+     - The model steps the pin averages through Rfb and the pin capacitances with a
+       trapezoidal rule, and every start begins at 1 mV of motional voltage, the quantity the
+       bench crystal carries on ``mref``.
+     - The model bench prints ``pins_settle_NAME_us``, the pin averages within 5 mV after EN,
+       as the start bench reads them. The ``.ci/run`` of commit e34413f: 10.2 to 28.9 µs
+       (model) against 13.1 to 39.9 µs (start bench, punkel_gm extracted), slowest at ss_cold
+       in both. Own row model_startup_h and model_startup_l at every corner.

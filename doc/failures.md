@@ -342,6 +342,15 @@ CPU-minutes (loop 74.3 run-minutes, osc 74.7, ripple 37.0, start 23.8), still ov
 200 CPU-minute aim. Listing the benches longest first in that commit changed nothing, since the
 rows set the order; the own loop rows now come before the other own rows instead.
 
+The model bench brought it over again. The clean-clone `.ci/run` of e34413f took 30.9 minutes
+and 227 CPU-minutes: the spec runs 1627 s, then the faults 195 s, almost all of it the model
+bench at five corners for the planted reference fault. A model run then took about 100 s, most
+of it one after another: the grid and detector decks (49 and 48 s side by side), the model's
+testbench (15 s), then the four crystals one by one (41 s). The fix: the grid runs as two decks,
+one a range, the detector as two, one a frequency, and the testbench and the four crystals run
+side by side. At tt a model run now takes 64 s, with the same figures to the last digit, at about
+25 CPU-seconds more for the extra ngspice starts.
+
 ## The loop bench's swing figure read 5 to 10 % high
 
 The loop bench read the nominal regulated swing at 105.8 % (32 MHz) and 109.5 % (16 MHz) of the
