@@ -6,6 +6,9 @@ extracted core simulates about as fast as the schematic. The kit scales each dev
 with M, so the statistics stay those of the separate fingers. The subcircuit gets the
 schematic's ports in the schematic's order, and capacitors on nets that touch no device
 terminal (floating metal) are dropped, since ngspice cannot solve such a net's operating point.
+Magic writes the coupling capacitors in an order and with numbers that change from one run to
+the next, and ngspice's figures move with the order by up to a few per cent in the slowest
+transients, so the capacitors are written sorted by their nets and numbered again.
 """
 import sys
 
@@ -47,11 +50,20 @@ def convert(lines):
             used.update(device_terminals(fields))
 
     out = [f".subckt punkel_gm {PORTS}"]
+    capacitors = []
+    capacitors_at = None
     dropped = 0
     for line in body:
         fields = line.split()
-        if fields and fields[0][0] in "Cc" and not set(fields[1:3]) <= used:
-            dropped += 1
+        if fields and fields[0][0] in "Cc":
+            if len(fields) < 4:
+                raise SystemExit(f"merged: short capacitor line: {line}")
+            if not set(fields[1:3]) <= used:
+                dropped += 1
+                continue
+            if capacitors_at is None:
+                capacitors_at = len(out)
+            capacitors.append((sorted(fields[1:3]), fields[3:]))
             continue
         if fields and "cap_cmim" in fields:
             # Magic writes the MIM's width twice
@@ -60,6 +72,14 @@ def convert(lines):
                 fields.remove(widths[0])
                 line = " ".join(fields)
         out.append(line)
+
+    # one order whatever Magic's
+    capacitors.sort(key=lambda capacitor: (capacitor[0], capacitor[1]))
+    lines = [f"C{number} {nodes[0]} {nodes[1]} {' '.join(rest)}"
+             for number, (nodes, rest) in enumerate(capacitors)]
+    if capacitors_at is None:
+        capacitors_at = len(out)
+    out[capacitors_at:capacitors_at] = lines
     return out, dropped
 
 

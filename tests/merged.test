@@ -76,5 +76,22 @@ test missing-port {an extraction that lost a port label fails} -body {
     lindex [merged [write_case noport.spice ".subckt punkel_gm VDD VSS XIN IBP VCN VCP EN RANGE\nX0 VDD XIN VSS VSS sg13_lv_nmos w=1u l=1u\n.ends"]] 0
 } -result 1
 
+set header ".subckt punkel_gm VDD VSS XIN XOUT IBP VCN VCP EN RANGE\nX0 XOUT XIN VSS VSS sg13_lv_nmos w=1u l=1u"
+
+test capacitor-order {capacitors written in either order and numbering come out the same} -body {
+    lassign [merged [write_case first.spice "$header\nC0 XOUT VSS 5.0f\nC1 XIN XOUT 0.2f\nC2 VSS XIN 1.5f\n.ends"]] status first
+    lassign [merged [write_case second.spice "$header\nC7 XIN VSS 1.5f\nC3 XOUT XIN 0.2f\nC9 VSS XOUT 5.0f\n.ends"]] status second
+    list [expr {$first eq $second}] [lsearch -all -inline $first {C*}]
+} -result {1 {{C0 VSS XIN 1.5f} {C1 VSS XOUT 5.0f} {C2 XIN XOUT 0.2f}}}
+
+test capacitor-pair {two capacitors on one pair of nets both stay, in a fixed order} -body {
+    lassign [merged [write_case pair.spice "$header\nC0 XOUT XIN 0.9f\nC1 XIN XOUT 0.2f\n.ends"]] status lines
+    lsearch -all -inline $lines {C*}
+} -result {{C0 XIN XOUT 0.2f} {C1 XIN XOUT 0.9f}}
+
+test capacitor-short {a capacitor line with no value fails} -body {
+    lindex [merged [write_case short.spice "$header\nC0 XOUT VSS\n.ends"]] 0
+} -result 1
+
 file delete -force $scratch
 cleanupTests

@@ -56,7 +56,7 @@ Range H is for 16 to 32 MHz and range L for 4 to 8 MHz. Both ranges hold at leas
 worst ESR in negative resistance at the top of the range, with C0 = 3 pF and 1 pF of pad on each
 pin. The table gives the worst small-signal −R over the five corners, from the rneg_sweep bench
 (`signoff sim signoff/punkel.toml rneg_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
---out build/plots/rneg`, run on 2026-12-26 on the tree of e34413f, punkel_gm extracted). The
+--out build/plots/rneg`, run on 2026-12-26 on the cells of that commit, punkel_gm extracted). The
 figures at 32 and 8 MHz equal the negr bench's in the CI run.
 
 | range | crystal | worst −R, C0 = 3 pF | at | margin over the ESR limit | ESR for 3 times margin |
@@ -118,11 +118,11 @@ about 100 µs on the 32 MHz crystal at tt.
 | 4 MHz | 1238 µs | 1182 µs | 1545 µs | 1098 µs | 1484 µs | 1545 µs, ≤ 3000 µs |
 
 The swing settles without overshoot (at most 0.053 % over every crystal and corner) and then
-holds within 0.03 % (model). CLK starts once the swing passes the slicer's threshold, 32 to
-54 mV at the pins over the ranges and corners (the model bench's slicer run). While EN is low, CLK is
-held low. When EN falls and rises again while the crystal still rings, XOUT peaks at up to 1.06 V
-for a few microseconds while the pin averages come back (start bench, ss_cold), and the crystal's
-own amplitude does not overshoot (model).
+holds within 0.03 % (model). CLK starts once the swing passes the slicer's threshold, 32 to 54 mV
+at the pins over the ranges and corners (the model bench's slicer run). While EN is low, CLK is
+held low. When EN falls and rises again while the crystal still rings, XOUT peaks at up to
+1.06 V while the pin averages come back (start bench, ss_cold), and the crystal's own amplitude
+does not overshoot (model).
 
 ![the model's swing against time on the four bench crystals at tt](startup.png)
 
@@ -142,8 +142,8 @@ own amplitude does not overshoot (model).
 The osc bench reads its current 1 to 4 µs after a preset at 90 % of the regulated swing, before
 the loop has cut the current to its final value, so its figures are the higher ones. The model's
 large-signal −R reads higher than the transistors', so its loop settles at less current than the
-transistors' would (`doc/model.md`, Agreement and limits). A settled transistor figure lies
-between the two.
+transistors' would (`doc/model.md`, Agreement and limits). No transistor run was taken to the
+settled state, and we expect the settled current to lie between the two.
 
 ## Supply ripple and noise
 
@@ -167,10 +167,11 @@ transient and it has no periodic noise analysis.
 
 ## Figures
 
-Every row of the specification and every row of our own, with its worst value over the corners
-(or the samples) and where it occurs. The source column says what was simulated: "extracted
-core" is punkel_gm from its extracted layout with the other blocks as schematics, and "model" is
-the real-number model on parameters from the same corner's block runs.
+The table holds every row of the specification and every row of our own, with its worst value
+over the corners (or the samples) and where it occurs. The source column says what was
+simulated. "Extracted core" is punkel_gm from its extracted layout with the other blocks as
+schematics, and "model" is the real-number model on parameters from the same corner's block
+runs.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|

@@ -392,3 +392,17 @@ moved the small-signal −R from 1.3 % to 0.3 % of the transistors' and the sett
 and a grid twice as fine in XOUT changed nothing. Not fixed: a driven run of the whole macro at a
 few swings would give the large-signal −R directly, at several CPU-minutes a corner, and a
 transistor run long enough to settle the loop would show where it really settles.
+
+## Two CI runs of one tree gave different figures
+
+The clean-clone `.ci/run` of 33104aa changed no circuit from that of e34413f, yet several
+transient figures moved: loop_from_above from 2.826/ms (ss_cold) to 2.749/ms (ff_hot),
+function from 2.155/ms (ss_hot) to 2.148/ms (ff_hot), pin_settling from 4.19 to 4.09 mV, the
+duty cycles in the second decimal. The static and small-signal rows (negr, ibias, model_agree)
+and the model rows did not move. Magic writes the extracted coupling capacitors of punkel_gm in
+an order, and with numbers, that change from run to run; the two merged netlists held the same
+241 capacitors with the same values in a different order, and ngspice's step control follows the
+order of the matrix. The fix: `layout/merged.py` writes the capacitors sorted by their nets and
+numbers them again, so two extractions of one drawing give the same file (`make layout` run twice,
+identical netlists), and tests in `tests/merged.test` feed it the same capacitors in two orders.
+

@@ -11,7 +11,7 @@ stops with an error when a run folder, a file or a value is missing. They need g
 | `doc/ripple_phase.png`, edge shift against ripple slot for the 32 and 16 MHz crystals | `bash doc/plots/ripple_phase.sh` | `make ripple-phase CORNER=ss_cold` and `make ripple-phase CORNER=ss_hot` (the tables `build/ripple_phase/CORNER.table`) |
 | `doc/startup.png`, the model's swing against time for h32, h16, l8 and l4 | `bash doc/plots/startup.sh FOLDER` | `make model`, then `bash doc/plots/startup.sh build/model/spec/model/tt` |
 
-Both committed PNGs come from runs with punkel_gm extracted (`make layout`) and every other block
+The −R and ripple plots come from runs with punkel_gm extracted (`make layout`) and every other block
 as a schematic. The rneg_sweep bench is the negr bench's set-up (3 pF shunt capacitance, 1 pF
 pads, slicer latch balanced) with an AC sweep from 1 to 60 MHz in range H and 1 to 20 MHz in
 range L. Its −R at 32 and 8 MHz agrees with the negr bench's balanced figure to within 0.01 Ω at
