@@ -108,9 +108,16 @@ for line in "${crystals[@]}"; do
     run_pids[$name]=$!
     names+=("$name")
 done
+# A failed check of the testbench is a figure (row model_testbench), so the crystals' figures
+# still count; a testbench that stops on anything else is a failed run.
 status=0
-if ! wait $tb_pid; then
-    echo "model: the model's testbench failed at $corner, see $dir/testbench.log" >&2
+if wait $tb_pid && grep -q "checks passed" "$dir/testbench.log"; then
+    testbench_failed=0
+elif grep -q "punkel_tb: failed:" "$dir/testbench.log"; then
+    testbench_failed=1
+    echo "model: a check of the model's testbench failed at $corner, see $dir/testbench.log" >&2
+else
+    echo "model: the model's testbench stopped at $corner, see $dir/testbench.log" >&2
     status=1
 fi
 : > "$dir/model_figures.txt"
@@ -128,3 +135,4 @@ done
 cat "$dir/model_figures.txt"
 python3 "$root/model/compare.py" "$dir/model_figures.txt" "$params" "$root/benches/preset.inc" "$corner" \
     || fail "no comparison with the transistors"
+echo "testbench_failed = $testbench_failed"

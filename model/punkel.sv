@@ -13,7 +13,7 @@ module punkel #(
     parameter real CPAD = 1e-12,
     parameter real V_MOT0 = 1e-3,
     parameter real DT = 20e-9,
-    parameter integer POINTS = 24,
+    parameter integer POINTS = 40,
     parameter real REFRESH_REL = 1e-3,
     parameter real REFRESH_V = 0.2e-3
 ) (

@@ -406,3 +406,23 @@ order of the matrix. The fix: `layout/merged.py` writes the capacitors sorted by
 numbers them again, so two extractions of one drawing give the same file (`make layout` run twice,
 identical netlists), and tests in `tests/merged.test` feed it the same capacitors in two orders.
 
+## The model's testbench failed under the planted reference fault
+
+The first `signoff run signoff/punkel.toml --release`, on 6770a48, failed its faults: the
+reference fault (the loop's reference resistor at half its length) was not counted as caught,
+because at ss_cold the model bench stopped with an error instead of printing its figures. The
+model's testbench had failed its check of the describing function, the 24-point rule against a
+4000-point one at 0.3 V on XIN and the 16 MHz crystal's settled pins: 0.50 % against a bound of
+0.5 %. With the reference halved the loop settles at IBP = 0.57 µA, and at 0.3 V on XIN the
+legs' current is a narrow peak over a few of the XOUT grid's 40 mV steps. The midpoint rule's
+error over such a peak jumps about with the count (−0.55 % at 32 points, +0.41 % at 48, under
+0.04 % only from about 96). On the unpatched circuit the same check read −0.34 % (ss_cold) and
+−0.40 % (ff_cold) of its 0.5 %, so the margin was thin there too. In the earlier runs the check
+had passed by the order of the extracted capacitors. The fix has two parts. The rule takes 40
+points, which puts the five corners of the unpatched circuit within 0.13 % at a fifth more of
+the model's run time. And a failed check of the testbench is now a figure, `testbench_failed`,
+held to 0 by the own row model_testbench, so the crystals' figures still count when it fails,
+while a testbench that stops for any other reason still fails the bench. With the 24-point rule
+in a patched copy at ss_cold, model_testbench read 1 and model_swing 33.4 %; with 40 points the
+testbench passes there, which is where the count happens to fall rather than a margin.
+

@@ -59,6 +59,7 @@ figures below and stops with an error when any run fails.
 | `overshoot_pct`, `settle_pct` | worst overshoot after EN, and worst movement over the last fifth of the run |
 | `startup_NAME_us` | EN to 90 % of the settled swing from 1 mV of motional voltage |
 | `idd_NAME_ua`, `drive_NAME_uw` | settled supply current and the crystal's drive level, ½ Im² ESR |
+| `testbench_failed` | 1 when a check of the model's testbench failed at the corner's parameters, else 0 (row model_testbench); a testbench that stops for any other reason fails the bench |
 
 `make model` runs the model's tests on synthetic parameter files (`tests/model.test`) and the
 model bench at tt into `build/model`.
