@@ -93,3 +93,15 @@ While the pins' averages come back after EN rises on a crystal that is still rin
 describing function follows XOUT above VDD, where the grid ends and the current is extrapolated
 along its last slope. The pin swing then jumps for about a microsecond. The motional amplitude,
 which is what overdrives the crystal, does not, so the overshoot checks read it.
+
+On the 16 MHz crystal, the one that range H overdrives most, the pin swing can dip for about a
+microsecond on its way up. In the tt run of `make model` (40-point rule) it falls by 4.5 % at
+459 µs, and in the ff_cold run of the `.ci/run` of 33104aa (24-point rule) by 7.9 % at 391 µs;
+the other crystals and corners show no step over 0.01 %. As the loop lowers IBP there, the legs'
+mean current falls, XOUT's average, a node with almost no conductance to hold it, drops by
+about 20 mV within a microsecond, and XOUT's share of the swing falls with the transconductance.
+XIN's amplitude, and with it the motional current, carries on rising without a step, and the
+swing recovers within a few microseconds. Where and whether it happens moves with small numerical
+changes, and no transistor run has been made at that point of the start-up to say whether the
+circuit does the same.
+
