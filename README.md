@@ -19,8 +19,9 @@ bias block, mirrored onto XOUT, takes the same current back out.
 
 An amplitude regulation loop keeps the cascodes working while the crystal swings. It senses
 XOUT's peak through a small capacitor and steers part of the bias block's 10 µA away from the
-legs' mirror, so every crystal settles near 0.25 to 0.29 V a pin (osc bench, CI run below) with the legs' PMOS source and cascode
-saturated over the cycle, instead of clipping at both rails. With no swing the loop asks for the
+legs' mirror, so every crystal settles near 0.25 to 0.29 V a pin at tt and 0.22 to 0.32 V over
+the corners (osc bench, run below), with the legs' PMOS source and cascode saturated over the
+cycle, instead of clipping at both rails. With no swing the loop asks for the
 full current, so start-up and the small-signal −R are those of the unregulated core.
 
 ```
@@ -51,8 +52,8 @@ full current, so start-up and the small-signal −R are those of the unregulated
 
 ## Results
 
-The figures below come from the `signoff run signoff/punkel.toml` that `.ci/run` made in a clean
-clone of commit e34413f on 2026-12-26, with punkel_gm drawn and extracted (capacitance only,
+The figures below come from `signoff run signoff/punkel.toml --release`, run in a clean clone of
+commit e9e8209 on 2026-12-26 (SIGNOFF PASS), with punkel_gm drawn and extracted (capacitance only,
 parallel fingers merged, `doc/layout.md`) and every other block as a schematic, over the five
 corners and 16 fixed-seed mismatch samples at tt. The worst figure and its corner are given.
 The limits are the specification's, locked in `signoff/punkel.limits.toml`; the rows after the
@@ -74,38 +75,39 @@ current per range.
 | model agreement on −R at 32 MHz | ≤ 10 % | 0.28 % | tt | model | met |
 | input-referred noise at 32 MHz, at XIN (stretch, .noise estimate) | ≤ 10 nV/√Hz | 3.39 nV/√Hz | ff_hot | extracted core | met |
 | edge move under ripple (stretch) | ≤ 30 ps | 62.5 ps | ss_cold | extracted core | missed |
-| envelope growth from 90 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.16/ms (8 MHz) | ss_hot | extracted core | met |
+| envelope growth from 90 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.15/ms (8 MHz) | ss_hot | extracted core | met |
 | envelope growth in the ripple bench | ≥ 0.1/ms | 1.46/ms | ss_hot | extracted core | met |
 | start-up: pin averages within 5 mV after EN rises | ≤ 50 µs | 39.9 µs | ss_cold | extracted core | met |
 | phase margin of the self-bias loop | ≥ 45° | 70.1° | ss_hot | extracted core | met |
-| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.38/ms | ss_hot | extracted core | met |
-| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.83/ms | ss_cold | extracted core | met |
-| regulated swing under mismatch, 16 samples, 16 MHz (straight line from 80 and 120 %) | 85 to 115 % | 103.2 to 110.5 % | tt | extracted core | met |
+| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.48/ms (8 MHz) | ss_hot | extracted core | met |
+| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.72/ms (8 MHz) | ff_hot | extracted core | met |
+| regulated swing under mismatch, 16 samples, 16 MHz (straight line from 80 and 120 %) | 85 to 115 % | 103.1 to 110.7 % | tt | extracted core | met |
 | edge swing of a 20 MHz crystal 20 ppm from the ripple, oscillating (fitted 20 MHz tone) | ≤ 100 ps | 33.6 ps | ff_cold | extracted core | met |
 | pin average drift over the last 2 µs before duty is read | ≤ 20 mV | 4.2 mV (4 MHz) | ss_cold | extracted core | met |
 | duty cycle, 16 and 4 MHz with C0 = 1 pF | 45 to 55 % | 49.7 % | ff_hot | extracted core | met |
-| model's regulated swing against the transistors' recorded one | ≤ 15 % | 13.2 % (8 MHz) | ff_hot | model | met |
-| model's overshoot after EN, from 1 mV of motional voltage | ≤ 20 % | 0.053 % | ff_hot | model | met |
-| model's settled swing, movement over the last fifth of the run | ≤ 1 % | 0.030 % | ss_hot | model | met |
+| model's regulated swing against the transistors' recorded one | ≤ 15 % | 13.1 % (8 MHz) | ff_hot | model | met |
+| model's overshoot after EN, from 1 mV of motional voltage | ≤ 20 % | 0.056 % (16 MHz) | ff_cold | model | met |
+| model's settled swing, movement over the last fifth of the run | ≤ 1 % | 0.032 % (32 MHz) | ss_hot | model | met |
 | model's start-up, 32 MHz | ≤ 1500 µs | 860 µs | ss_hot | model | met |
 | model's start-up, 4 MHz | ≤ 3000 µs | 1545 µs | ss_hot | model | met |
+| model's testbench, failed checks | 0 | 0 | every corner | model | met |
 
 The drawn core alone (`signoff run signoff/punkel_core.toml`, on signoff's own extraction) holds
 DRC, LVS and negr_h at every corner; its layout fault is caught. The supply current at rest, with
 no swing, is 246 µA in range H and 96 µA in range L for the core with its bias and reference, plus
-15 and 4 µA for the slicer (ibias at tt in the same CI run). Every transient bench presets each
+15 and 4 µA for the slicer (ibias at tt in the same run). Every transient bench presets each
 crystal at 90 % of its own regulated swing and the loop's filter node at its regulated value
 (`doc/settled_amplitude.md`, found again on the present cells with punkel_gm extracted); the osc
 bench also starts the pins and FILT at the values it ends with (`benches/pins.inc`). The loop
 bench's swing_pct, a straight line between the growth at 80 % and at 120 %, reads about 5 %
 (32 MHz) to 9 % (16 MHz) above where the growth crosses zero (`signoff sim` loop runs and the
-settled runs outside CI at tt, punkel_gm extracted). At tt in the CI run the 32 MHz crystal swings
+settled runs outside CI at tt, punkel_gm extracted). At tt in the release run the 32 MHz crystal swings
 0.51 V peak to peak on XIN and 0.56 V on XOUT. The model rows come from the model bench, which
-takes its parameters from block runs at each corner in the same CI run (`doc/model.md`). The
+takes its parameters from block runs at each corner in the same run (`doc/model.md`). The
 ripple phase sweep, the −R sweep and the crossings are outside CI (`doc/plots/README.md`,
-`doc/crossings.md`, design review D2). That `.ci/run` took 30.9 minutes on 8 cores and 227
-CPU-minutes, over both the 30-minute and the 200 CPU-minute aims; the model bench has run its
-decks side by side since (`doc/failures.md`, CI ran over its half hour).
+`doc/crossings.md`, design review D2). The release run took 31.5 minutes on 8 cores and
+244 CPU-minutes, and the `.ci/run` of commit 33104aa in a clean clone 29.0 minutes and 221
+CPU-minutes, over the 200 CPU-minute aim (`doc/failures.md`, CI ran over its half hour).
 
 The drawn core is shown below (`doc/layout.md`).
 

@@ -7,9 +7,9 @@ two 8 pF load capacitors are on chip. An amplitude regulation loop holds every c
 to 0.7 V of differential swing, so the drive level stays low and the transconductor's cascodes
 keep working while the crystal swings. There is no trim, and every figure is untrimmed.
 
-Unless a row says otherwise, the figures come from the `.ci/run` of commit e34413f on
-2026-12-26 (`signoff run signoff/punkel.toml`, five corners and 16 fixed-seed mismatch samples
-at tt). In that run punkel_gm, the transconductor, is its drawn layout extracted with
+Unless a row says otherwise, the figures come from `signoff run signoff/punkel.toml --release`,
+run in a clean clone of commit e9e8209 on 2026-12-26 (five corners and 16 fixed-seed mismatch
+samples at tt; its last line read SIGNOFF PASS). In that run punkel_gm, the transconductor, is its drawn layout extracted with
 capacitance, and every other block is its schematic. "Model" marks a figure from the real-number
 model (`doc/model.md`), whose parameters the same run took from block simulations at each
 corner.
@@ -56,8 +56,9 @@ Range H is for 16 to 32 MHz and range L for 4 to 8 MHz. Both ranges hold at leas
 worst ESR in negative resistance at the top of the range, with C0 = 3 pF and 1 pF of pad on each
 pin. The table gives the worst small-signal −R over the five corners, from the rneg_sweep bench
 (`signoff sim signoff/punkel.toml rneg_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
---out build/plots/rneg`, run on 2026-12-26 on the cells of that commit, punkel_gm extracted). The
-figures at 32 and 8 MHz equal the negr bench's in the CI run.
+--out build/plots/rneg`, run on 2026-12-26 on the cells of commit e34413f, punkel_gm extracted;
+since then only the order in which the merged extraction writes its coupling capacitors has
+changed). The figures at 32 and 8 MHz equal the negr bench's in the release run.
 
 | range | crystal | worst −R, C0 = 3 pF | at | margin over the ESR limit | ESR for 3 times margin |
 |---|---|---|---|---|---|
@@ -82,7 +83,7 @@ Each pin sees its 8 pF capacitor, the transconductor and slicer inputs and the p
 model bench's .ac gives 8.15 pF on XIN and 8.45 pF on XOUT at tt, and 7.36 to 9.30 pF over the
 corners (MIM spread). With 1 pF of pad each, the crystal sees a load of 4.65 pF at tt (4.2 to
 5.1 pF over the corners) plus any board capacitance between the pins. Crystals should be ordered
-for a load capacitance near 4.7 pF. With C0 = 3 pF the 32 MHz bench crystal runs 406 ppm above its
+for a load capacitance near 4.7 pF. With C0 = 3 pF the 32 MHz bench crystal runs 392 ppm above its
 series resonance (model, tt).
 
 ### Drive level
@@ -98,7 +99,7 @@ puts the regulation's set point highest.
 | 8 MHz, 150 Ω, Cm 12 fF | 3.6 µW | 5.1 µW | ss_hot | model |
 | 4 MHz, 150 Ω, Cm 12 fF | 1.0 µW | 1.4 µW | ss_hot | model |
 
-The model's swings lie within 2.4 % (ss_hot) to 13.2 % (ff_hot) of the transistors' regulated
+The model's swings lie within 2.5 % (ss_hot) to 13.1 % (ff_hot) of the transistors' regulated
 swings (`benches/preset.inc`, `doc/settled_amplitude.md`), and above them at tt and at the fast
 corners, so the drive levels are on the high side there.
 
@@ -113,12 +114,12 @@ about 100 µs on the 32 MHz crystal at tt.
 | crystal | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst, limit |
 |---|---|---|---|---|---|---|
 | 32 MHz | 604 µs | 578 µs | 860 µs | 463 µs | 735 µs | 860 µs, ≤ 1500 µs |
-| 16 MHz | 474 µs | 459 µs | 593 µs | 431 µs | 547 µs | 593 µs |
+| 16 MHz | 483 µs | 459 µs | 593 µs | 429 µs | 547 µs | 593 µs |
 | 8 MHz | 1162 µs | 1104 µs | 1650 µs | 891 µs | 1489 µs | 1650 µs |
 | 4 MHz | 1238 µs | 1182 µs | 1545 µs | 1098 µs | 1484 µs | 1545 µs, ≤ 3000 µs |
 
-The swing settles without overshoot (at most 0.053 % over every crystal and corner) and then
-holds within 0.03 % (model). CLK starts once the swing passes the slicer's threshold, 32 to 54 mV
+The swing settles without overshoot (at most 0.056 % over every crystal and corner) and then
+holds within 0.033 % (model). CLK starts once the swing passes the slicer's threshold, 32 to 54 mV
 at the pins over the ranges and corners (the model bench's slicer run). While EN is low, CLK is
 held low. When EN falls and rises again while the crystal still rings, XOUT peaks at up to
 1.06 V while the pin averages come back (start bench, ss_cold), and the crystal's own amplitude
@@ -134,7 +135,7 @@ does not overshoot (model).
 | slicer at rest, added to the line above | 13.4 to 16.2 µA | 3.7 to 4.4 µA | ibias bench, all corners |
 | oscillating, 32 MHz (H) and 8 MHz (L), tt | 250.4 µA | 94.0 µA | osc bench |
 | oscillating, worst corner | 258.3 µA (ss_hot) | 97.2 µA (ss_hot) | osc bench |
-| oscillating, 16 mismatch samples at tt | 182.6 to 283.3 µA | 80.0 to 102.8 µA | osc bench |
+| oscillating, 16 mismatch samples at tt | 182.6 to 283.2 µA | 80.0 to 102.8 µA | osc bench |
 | settled, 32 MHz (H) and 8 MHz (L), over the corners | 110 to 200 µA | 72 to 86 µA | model |
 | settled, 16 MHz (H) and 4 MHz (L), over the corners | 73 to 135 µA | 60 to 75 µA | model |
 | EN low | 0.25 nA (ss_cold) to 0.51 µA (ff_hot) | | start bench |
@@ -151,8 +152,8 @@ Under a 100 mV peak-to-peak, 20 MHz square ripple on VDD with 1 ns edges, range 
 move by at most 62.5 ps from a clean run (16 MHz crystal, ss_cold). The specification allows
 100 ps. Its stretch goal of 30 ps is missed. The figure depends on where the ripple falls within
 the crystal's cycle, so the ripple bench was also run outside CI at four delays a crystal (`make
-ripple-phase CORNER=ss_cold` and `CORNER=ss_hot`, `doc/plots/README.md`). Their worst is the CI
-figure, 62.5 ps on the 16 MHz crystal at ss_cold. On the 32 MHz crystal at ss_hot the CI's delay
+ripple-phase CORNER=ss_cold` and `CORNER=ss_hot`, `doc/plots/README.md`). Their worst is the signoff
+run's figure, 62.5 ps on the 16 MHz crystal at ss_cold. On the 32 MHz crystal at ss_hot the signoff run's delay
 reads 25.2 ps where the worst delay gives 47.8 ps.
 
 ![edge move against ripple delay for the 32 and 16 MHz crystals](ripple_phase.png)
@@ -187,26 +188,27 @@ runs.
 | model's −R at 32 MHz against the transistors' | ≤ 10 % | 0.28 % | tt | model and extracted core |
 | input-referred noise at 32 MHz (stretch, .noise estimate) | ≤ 10 nV/√Hz | 3.39 nV/√Hz | ff_hot | extracted core |
 | edge move under ripple (stretch) | ≤ 30 ps | 62.5 ps, missed | ss_cold | extracted core |
-| envelope growth from 90 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.16/ms (8 MHz) | ss_hot | extracted core |
+| envelope growth from 90 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.15/ms (8 MHz) | ss_hot | extracted core |
 | envelope growth in the ripple bench | ≥ 0.1/ms | 1.46/ms | ss_hot | extracted core |
 | start-up: pin averages within 5 mV after EN rises | ≤ 50 µs | 39.9 µs | ss_cold | extracted core |
 | phase margin of the self-bias loop | ≥ 45° | 70.1° | ss_hot | extracted core |
-| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.38/ms | ss_hot | extracted core |
-| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.83/ms | ss_cold | extracted core |
-| regulated swing under mismatch, 16 samples, 16 MHz | 85 to 115 % | 103.2 to 110.5 % | tt | extracted core |
+| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.48/ms (8 MHz) | ss_hot | extracted core |
+| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.72/ms (8 MHz) | ff_hot | extracted core |
+| regulated swing under mismatch, 16 samples, 16 MHz | 85 to 115 % | 103.1 to 110.7 % | tt | extracted core |
 | edge swing of a 20 MHz crystal 20 ppm from the ripple | ≤ 100 ps | 33.6 ps | ff_cold | extracted core |
 | pin average drift before duty is read | ≤ 20 mV | 4.2 mV (4 MHz) | ss_cold | extracted core |
 | duty cycle, 16 and 4 MHz with C0 = 1 pF | 45 to 55 % | 49.7 % | ff_hot | extracted core |
-| model's regulated swing against the transistors' | ≤ 15 % | 13.2 % (8 MHz) | ff_hot | model |
-| model's overshoot after EN | ≤ 20 % | 0.053 % (16 MHz) | ff_hot | model |
-| model's settled swing, movement over the last fifth | ≤ 1 % | 0.030 % (16 MHz) | ss_hot | model |
+| model's regulated swing against the transistors' | ≤ 15 % | 13.1 % (8 MHz) | ff_hot | model |
+| model's overshoot after EN | ≤ 20 % | 0.056 % (16 MHz) | ff_cold | model |
+| model's settled swing, movement over the last fifth | ≤ 1 % | 0.032 % (32 MHz) | ss_hot | model |
 | model's start-up, 32 MHz | ≤ 1500 µs | 860 µs | ss_hot | model |
 | model's start-up, 4 MHz | ≤ 3000 µs | 1545 µs | ss_hot | model |
+| model's testbench, failed checks | 0 | 0 | every corner | model |
 
 The drawn core passes the kit's DRC and matches its schematic (`signoff run
-signoff/punkel_core.toml` in the same CI run). The three planted faults in `tests/faults/` (the
+signoff/punkel_core.toml --release` on the same commit). The three planted faults in `tests/faults/` (the
 loop's steering pair swapped, the loop's reference resistor at half its length, the cascode gates
-of legs 2 to 4 wired to VCN in the layout) were each caught in that run by the row or check they
+of legs 2 to 4 wired to VCN in the layout) were each caught in those runs by the row or check they
 are written for (negr_h, model_swing, LVS).
 
 ## Layout

@@ -426,3 +426,5 @@ while a testbench that stops for any other reason still fails the bench. With th
 in a patched copy at ss_cold, model_testbench read 1 and model_swing 33.4 %; with 40 points the
 testbench passes there, which is where the count happens to fall rather than a margin.
 
+The release run on e9e8209 in a clean clone passed: model_testbench read 0 at every corner, and
+the reference fault was caught by model_swing at 24.5 to 33.7 % over the corners.
