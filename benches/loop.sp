@@ -37,7 +37,11 @@ Cbufload clkbuf 0 5f
 * the loop's filter node starts at its regulated value, as the crystal starts near its swing
 .ic v(xdut.xagc.filt)={xfilt}
 
-.option method=trap noinit trtol=1
+* The envelope's peaks are read on steps of at most a 128th of the period, which sets the growth
+* figures' grain near 0.15/ms; the default truncation tolerance reads as close to a run at a
+* 512th as trtol=1 did, at two thirds of its time (doc/failures.md, CI ran over its half hour).
+.option method=trap noinit
+
 .save v(vsense) v(tsense) v(caseflag) v(filtset) v(xxtal.m2) v(xxtal.m3) v(xdut.xagc.filt)
 
 .control

@@ -428,3 +428,23 @@ testbench passes there, which is where the count happens to fall rather than a m
 
 The release run on e9e8209 in a clean clone passed: model_testbench read 0 at every corner, and
 the reference fault was caught by model_swing at 24.5 to 33.7 % over the corners.
+
+## CI ran over its half hour again
+
+The clean-clone `.ci/run` of ee4d0dc took 31.6 minutes on 8 cores and 240 CPU-minutes, and the
+release run of e9e8209 31.5 minutes and 244 CPU-minutes; that of 33104aa had taken 29.0 and 221.
+The model's 40-point rule adds about 10 CPU-seconds a model run, so most of the rise is this
+machine running slower than on that day. Run-seconds in the CI run: osc 4645, loop 4073, ripple
+2107, start 1336, model 533 (side by side, 176 CPU-seconds a corner at tt), pull 477, the rest
+under 200. The loop bench ran at `trtol=1`, copied from osc. Its figures read the envelope's peak
+on steps of at most a 128th of the period, which leaves them a grain of about 0.15/ms (a peak
+missed by half a step is 3·10⁻⁴ low, over windows 2 µs apart). Against a run at a 512th of the
+period (ff_hot, 8 MHz, where trtol made no difference: rise_80 4.035 and 4.038/ms, fall_120
+2.856/ms both), the bench read rise_80 4.004 and fall_120 2.719/ms at `trtol=1` and 4.168 and
+2.919/ms at the default, and swing_pct 103.82 and 103.53 % against 103.42 %. The default is as
+close at two thirds of the time (228 against 330 s at tt), so the loop bench now uses it; its 21
+runs at the corners and samples all went through (`signoff sim signoff/punkel.toml loop`, 3096
+CPU-seconds). The osc bench keeps `trtol=1`: there the duty cycle needs it. At tt the default read
+50.43 % on the 16 MHz crystal where runs at a 512th of the period read 49.84 to 49.86 %, and
+trtol=1 49.89 %; a 256th at the default read 49.74 %. KLU ran no faster (243 s both ways at tt)
+and moved duty_small_c0 by 0.05 %.
