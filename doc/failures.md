@@ -448,3 +448,13 @@ CPU-seconds). The osc bench keeps `trtol=1`: there the duty cycle needs it. At t
 50.43 % on the 16 MHz crystal where runs at a 512th of the period read 49.84 to 49.86 %, and
 trtol=1 49.89 %; a 256th at the default read 49.74 %. KLU ran no faster (243 s both ways at tt)
 and moved duty_small_c0 by 0.05 %.
+
+With the loop bench at the default tolerance the clean-clone `.ci/run` of 43556ff took 30.3 minutes
+and 227 CPU-minutes: loop fell from 4073 to 3034 run-seconds, while osc, start and pull each ran
+4 to 16 % slower than in the run before. The spec took 1614 s, the faults 167 s, and the rest 38 s
+(Debian's packages, the own tests, `make layout` and the drawn core's configuration, one after
+another). signoff shares its jobs between the two faults: with 8 jobs the reference fault ran four
+model corners side by side for 110 s while steering_swap's negr runs were done after 39 s, and its
+fifth corner then ran alone for 55 s on an almost idle machine. `tests/run.sh` now gives signoff a
+quarter more jobs than cores, so that all five corners can start at once, and runs the own tests
+and the drawn core's configuration beside the macro's instead of before and after it.
