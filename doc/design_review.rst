@@ -286,7 +286,7 @@ added D1 to D11 and P1 to P7.
        reaches 98 % of its set point at about 40 µs and approaches it from below with no
        overshoot. The millisecond record is the model's: own rows model_overshoot and
        model_settled on the four bench crystals from 1 mV of motional voltage at every corner.
-       The release signoff run of commit e9e8209: overshoot at most 0.056 % (ff_cold), the
+       The release signoff run of commit a10231f: overshoot at most 0.056 % (ff_cold), the
        settled swing moving by at most 0.032 % over the last fifth of the run, start-up 429 to
        1650 µs. The
        model's testbench also drops EN for 50 µs while the 16 MHz crystal rings and checks the
@@ -308,7 +308,7 @@ added D1 to D11 and P1 to P7.
        growth windows at 5 and 9 µs, punkel_gm extracted), and 102.7 to 107.8 % in the
        ``.ci/run`` of commit 961e12e (windows at 5 and 7 µs). The row now runs the 16 MHz
        crystal, range H's largest regulated swing: 104.1 to 110.7 % (``signoff sim``, 16
-       samples at tt), and 103.1 to 110.7 % in the release signoff run of commit e9e8209.
+       samples at tt), and 103.3 to 110.6 % in the release signoff run of commit a10231f.
    * - P5
      - Every transient bench started the loop at full current.
      - serious
@@ -330,7 +330,7 @@ added D1 to D11 and P1 to P7.
        added to the 220 and 86.8 µA before), with the legs at 50 µA each at rest. The osc
        bench reads 1 to 4 µs after its preset, before the loop has settled; the model, settled,
        gives 110 to 200 µA (32 MHz) and 72 to 86 µA (8 MHz) over the corners in the
-       release signoff run of commit e9e8209, low because its large-signal −R reads high
+       release signoff run of commit a10231f, low because its large-signal −R reads high
        (``doc/model.md``).
    * - P7
      - The model had no state for the pin averages and no stated initial swing.
@@ -339,6 +339,6 @@ added D1 to D11 and P1 to P7.
        trapezoidal rule, and every start begins at 1 mV of motional voltage, the quantity the
        bench crystal carries on ``mref``.
      - The model bench prints ``pins_settle_NAME_us``, the pin averages within 5 mV after EN,
-       as the start bench reads them. The release signoff run of commit e9e8209: 10.2 to 28.8 µs
+       as the start bench reads them. The release signoff run of commit a10231f: 10.2 to 28.8 µs
        (model) against 13.1 to 39.9 µs (start bench, punkel_gm extracted), slowest at ss_cold
        in both. Own row model_startup_h and model_startup_l at every corner.

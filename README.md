@@ -53,7 +53,7 @@ full current, so start-up and the small-signal −R are those of the unregulated
 ## Results
 
 The figures below come from `signoff run signoff/punkel.toml --release`, run in a clean clone of
-commit e9e8209 on 2026-12-26 (SIGNOFF PASS), with punkel_gm drawn and extracted (capacitance only,
+commit a10231f on 2026-12-26 (SIGNOFF PASS), with punkel_gm drawn and extracted (capacitance only,
 parallel fingers merged, `doc/layout.md`) and every other block as a schematic, over the five
 corners and 16 fixed-seed mismatch samples at tt. The worst figure and its corner are given.
 The limits are the specification's, locked in `signoff/punkel.limits.toml`; the rows after the
@@ -79,9 +79,9 @@ current per range.
 | envelope growth in the ripple bench | ≥ 0.1/ms | 1.46/ms | ss_hot | extracted core | met |
 | start-up: pin averages within 5 mV after EN rises | ≤ 50 µs | 39.9 µs | ss_cold | extracted core | met |
 | phase margin of the self-bias loop | ≥ 45° | 70.1° | ss_hot | extracted core | met |
-| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.48/ms (8 MHz) | ss_hot | extracted core | met |
-| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.72/ms (8 MHz) | ff_hot | extracted core | met |
-| regulated swing under mismatch, 16 samples, 16 MHz (straight line from 80 and 120 %) | 85 to 115 % | 103.1 to 110.7 % | tt | extracted core | met |
+| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.45/ms (8 MHz) | ss_hot | extracted core | met |
+| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.92/ms (8 MHz) | ff_hot | extracted core | met |
+| regulated swing under mismatch, 16 samples, 16 MHz (straight line from 80 and 120 %) | 85 to 115 % | 103.3 to 110.6 % | tt | extracted core | met |
 | edge swing of a 20 MHz crystal 20 ppm from the ripple, oscillating (fitted 20 MHz tone) | ≤ 100 ps | 33.6 ps | ff_cold | extracted core | met |
 | pin average drift over the last 2 µs before duty is read | ≤ 20 mV | 4.2 mV (4 MHz) | ss_cold | extracted core | met |
 | duty cycle, 16 and 4 MHz with C0 = 1 pF | 45 to 55 % | 49.7 % | ff_hot | extracted core | met |
@@ -105,9 +105,10 @@ settled runs outside CI at tt, punkel_gm extracted). At tt in the release run th
 0.51 V peak to peak on XIN and 0.56 V on XOUT. The model rows come from the model bench, which
 takes its parameters from block runs at each corner in the same run (`doc/model.md`). The
 ripple phase sweep, the −R sweep and the crossings are outside CI (`doc/plots/README.md`,
-`doc/crossings.md`, design review D2). The release run took 31.5 minutes on 8 cores and
-244 CPU-minutes, and the `.ci/run` of commit 33104aa in a clean clone 29.0 minutes and 221
-CPU-minutes, over the 200 CPU-minute aim (`doc/failures.md`, CI ran over its half hour).
+`doc/crossings.md`, design review D2). That release run took 31.8 minutes on 8 cores and
+245 CPU-minutes. The `.ci/run` of the same commit in a clean clone, which gave the same figures,
+took 29.0 minutes and 227 CPU-minutes, over the 200 CPU-minute aim; on this machine the same work
+has taken from 221 to 245 CPU-minutes (`doc/failures.md`, CI ran over its half hour, and again).
 
 The drawn core is shown below (`doc/layout.md`).
 
@@ -130,7 +131,7 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 | `make pex CORNER=tt` | negr and osc on the extracted core at that corner |
 | `make model` | the model's own tests on synthetic parameter files, then the model bench at tt: block runs, parameter file, the model's testbench and the four bench crystals in Icarus (`doc/model.md`) |
 | `make ripple-phase CORNER=ss_cold` | outside CI: the ripple bench at four ripple delays a crystal, with the worst slot |
-| `make test` | our own tests, `make layout`, `signoff run` on each configuration in `signoff/`, then `signoff/pending`, closing with `N passed, N failed` |
+| `make test` | `make layout`, then our own tests and `signoff run` on each configuration in `signoff/` side by side (the macro's with a quarter more jobs than cores, `JOBS` overrides), then `signoff/pending`, closing with `N passed, N failed` |
 
 Runs outside CI that feed the benches
 and notes: `sh benches/settled.sh CORNER CASE "VX ..."` with `benches/settled_table.py` (the

@@ -8,7 +8,7 @@ to 0.7 V of differential swing, so the drive level stays low and the transconduc
 keep working while the crystal swings. There is no trim, and every figure is untrimmed.
 
 Unless a row says otherwise, the figures come from `signoff run signoff/punkel.toml --release`,
-run in a clean clone of commit e9e8209 on 2026-12-26 (five corners and 16 fixed-seed mismatch
+run in a clean clone of commit a10231f on 2026-12-26 (five corners and 16 fixed-seed mismatch
 samples at tt; its last line read SIGNOFF PASS). In that run punkel_gm, the transconductor, is its drawn layout extracted with
 capacitance, and every other block is its schematic. "Model" marks a figure from the real-number
 model (`doc/model.md`), whose parameters the same run took from block simulations at each
@@ -192,9 +192,9 @@ runs.
 | envelope growth in the ripple bench | ≥ 0.1/ms | 1.46/ms | ss_hot | extracted core |
 | start-up: pin averages within 5 mV after EN rises | ≤ 50 µs | 39.9 µs | ss_cold | extracted core |
 | phase margin of the self-bias loop | ≥ 45° | 70.1° | ss_hot | extracted core |
-| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.48/ms (8 MHz) | ss_hot | extracted core |
-| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.72/ms (8 MHz) | ff_hot | extracted core |
-| regulated swing under mismatch, 16 samples, 16 MHz | 85 to 115 % | 103.1 to 110.7 % | tt | extracted core |
+| growth from 80 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 3.45/ms (8 MHz) | ss_hot | extracted core |
+| decay from 120 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.92/ms (8 MHz) | ff_hot | extracted core |
+| regulated swing under mismatch, 16 samples, 16 MHz | 85 to 115 % | 103.3 to 110.6 % | tt | extracted core |
 | edge swing of a 20 MHz crystal 20 ppm from the ripple | ≤ 100 ps | 33.6 ps | ff_cold | extracted core |
 | pin average drift before duty is read | ≤ 20 mV | 4.2 mV (4 MHz) | ss_cold | extracted core |
 | duty cycle, 16 and 4 MHz with C0 = 1 pF | 45 to 55 % | 49.7 % | ff_hot | extracted core |

@@ -458,3 +458,8 @@ model corners side by side for 110 s while steering_swap's negr runs were done a
 fifth corner then ran alone for 55 s on an almost idle machine. `tests/run.sh` now gives signoff a
 quarter more jobs than cores, so that all five corners can start at once, and runs the own tests
 and the drawn core's configuration beside the macro's instead of before and after it.
+The clean-clone `.ci/run` of a10231f then took 29.0 minutes and 227 CPU-minutes, with the same
+figures: spec 1611 s, faults 123 s. The release run of the same commit (`--release`, 10 jobs), started right after it, took 31.8
+minutes and 245 CPU-minutes for the same figures: spec 1729 s, faults 180 s. So CI stays over
+the 200 CPU-minute aim, and whether it ends within the half hour depends on how fast this machine
+runs that hour.
