@@ -9,8 +9,8 @@ keep working while the crystal swings. There is no trim, and every figure is unt
 
 Unless a row says otherwise, the figures come from `signoff run signoff/punkel.toml --release`,
 run in a clean clone of commit a10231f on 2026-12-26 (five corners and 16 fixed-seed mismatch
-samples at tt; its last line read SIGNOFF PASS). In that run punkel_gm, the transconductor, is its drawn layout extracted with
-capacitance, and every other block is its schematic. "Model" marks a figure from the real-number
+samples at tt; its last line read SIGNOFF PASS). In that run punkel_gm, the transconductor, is
+its drawn layout extracted with capacitance, and every other block is its schematic. "Model" marks a figure from the real-number
 model (`doc/model.md`), whose parameters the same run took from block simulations at each
 corner.
 
