@@ -463,3 +463,9 @@ figures: spec 1611 s, faults 123 s. The release run of the same commit (`--relea
 minutes and 245 CPU-minutes for the same figures: spec 1729 s, faults 180 s. So CI stays over
 the 200 CPU-minute aim, and whether it ends within the half hour depends on how fast this machine
 runs that hour.
+The `.ci/run` of 8495428, whose changes since a10231f are in the docs alone, started right after
+that release run, took 39.2 minutes and 301 CPU-minutes for the same figures (spec 2195 s, faults
+151 s): the same runs cost a third more CPU time than two hours before, so this machine's speed,
+not the project, moved. CI's half hour therefore needs a cut of a tenth or more of the work to hold
+on a slow hour; the loop bench's growth read from the crystal's state rather than from sampled
+peaks, which would let it run at a 64th of the period, is the next candidate.
