@@ -20,28 +20,15 @@ count() {
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# own measurement tests, in the background: their output goes to suites.log and each suite's
-# totals to suites.count as "suite passed failed", or "suite none" when it printed no totals
-suites() {
-    for suite in tests/*.test; do
-        out=$(tclsh "$suite" 2>&1)
-        echo "$out"
-        line=$(echo "$out" | grep -E "Total[[:space:]]+[0-9]+[[:space:]]+Passed" | tail -n 1)
-        if [ -z "$line" ]; then
-            echo "$suite none" >> "$work/suites.count"
-            continue
-        fi
-        suite_passed=$(echo "$line" | awk '{for (i = 1; i < NF; i++) if ($i == "Passed") print $(i + 1)}')
-        suite_failed=$(echo "$line" | awk '{for (i = 1; i < NF; i++) if ($i == "Failed") print $(i + 1)}')
-        echo "$suite $suite_passed $suite_failed" >> "$work/suites.count"
-    done
-}
 # the drawn core, which both configurations read, before the suites, so that none of them sees
 # build/ appear in the project while it runs
 make layout
 count $? "make layout"
 
-suites > "$work/suites.log" 2>&1 &
+# own measurement tests in the background, each suite's output in its own file
+for suite in tests/*.test; do
+    tclsh "$suite" > "$work/$(basename "$suite").out" 2>&1
+done &
 suites_pid=$!
 
 # sign-off, every configuration that is not a limits file; the others beside the main one
@@ -66,14 +53,16 @@ done
 # the own tests' output and totals
 wait "$suites_pid"
 echo
-cat "$work/suites.log"
 for suite in tests/*.test; do
-    read -r name suite_passed suite_failed < <(grep -E "^$suite " "$work/suites.count" 2>/dev/null) \
-        || { count 1 "$suite did not run"; continue; }
-    if [ "$suite_passed" = "none" ]; then
+    out=$(cat "$work/$(basename "$suite").out" 2>/dev/null) || { count 1 "$suite did not run"; continue; }
+    echo "$out"
+    line=$(echo "$out" | grep -E "Total[[:space:]]+[0-9]+[[:space:]]+Passed" | tail -n 1)
+    if [ -z "$line" ]; then
         count 1 "$suite printed no totals"
         continue
     fi
+    suite_passed=$(echo "$line" | awk '{for (i = 1; i < NF; i++) if ($i == "Passed") print $(i + 1)}')
+    suite_failed=$(echo "$line" | awk '{for (i = 1; i < NF; i++) if ($i == "Failed") print $(i + 1)}')
     passed=$((passed + suite_passed))
     failed=$((failed + suite_failed))
 done
