@@ -207,10 +207,9 @@ added D1 to D11 and P1 to P7.
      - The noise source sat between FB and XIN, so the gates saw about 0.19 of it and the
        figure read about five times high.
      - serious
-     - The output noise is referred to XIN through the gain from XIN to XOUT, and the printed
-       note names XIN.
-     - stretch row noise at every corner: 2.3 to 3.4 nV/√Hz before the regulation loop.
-       The ``.ci/run`` of commit 961e12e: 2.29 to 3.39 nV/√Hz, met.
+     - The test source holds XIN at AC ground, and the output noise is referred through the
+       amplifier's gain from XIN to XOUT. The series-source figure is printed beside it.
+     - stretch row noise at every corner: 3.41 to 5.51 nV/√Hz on commit f20625c, met.
    * - D6
      - Duty was judged at C0 = 3 pF only, where −R is lowest.
      - serious

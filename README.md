@@ -73,7 +73,7 @@ current per range.
 | supply current, H, 32 MHz, oscillating | ≤ 300 µA | 250.4 µA | tt | extracted core | met |
 | supply current, L, 8 MHz, oscillating | ≤ 120 µA | 94.0 µA | tt | extracted core | met |
 | model agreement on −R at 32 MHz | ≤ 10 % | 0.28 % | tt | model | met |
-| input-referred noise at 32 MHz, at XIN (stretch, .noise estimate) | ≤ 10 nV/√Hz | 3.39 nV/√Hz | ff_hot | extracted core | met |
+| input-referred noise at 32 MHz, at XIN (stretch, .noise estimate; noise bench on f20625c) | ≤ 10 nV/√Hz | 5.51 nV/√Hz | ff_hot | extracted core | met |
 | edge move under ripple (stretch) | ≤ 30 ps | 62.5 ps | ss_cold | extracted core | missed |
 | envelope growth from 90 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.15/ms (8 MHz) | ss_hot | extracted core | met |
 | envelope growth in the ripple bench | ≥ 0.1/ms | 1.46/ms | ss_hot | extracted core | met |
@@ -95,7 +95,9 @@ current per range.
 The drawn core alone (`signoff run signoff/punkel_core.toml`, on signoff's own extraction) holds
 DRC, LVS and negr_h at every corner; its layout fault is caught. The supply current at rest, with
 no swing, is 246 µA in range H and 96 µA in range L for the core with its bias and reference, plus
-15 and 4 µA for the slicer (ibias at tt in the same run). Every transient bench presets each
+15 and 4 µA for the slicer when its latch rests with CLK high (ibias at tt in the same run). The
+latch holds its last decision, and with CLK low the slicer's second stage conducts, so it then
+draws 44 and 8 µA (the datasheet's Supply current). Every transient bench presets each
 crystal at 90 % of its own regulated swing and the loop's filter node at its regulated value
 (`doc/settled_amplitude.md`, found again on the present cells with punkel_gm extracted); the osc
 bench also starts the pins and FILT at the values it ends with (`benches/pins.inc`). The loop

@@ -132,7 +132,8 @@ does not overshoot (model).
 | condition | range H | range L | source |
 |---|---|---|---|
 | EN high, no swing, core with bias and reference | 245.5 to 246.6 µA | 95.8 to 96.6 µA | ibias bench, all corners |
-| slicer at rest, added to the line above | 13.4 to 16.2 µA | 3.7 to 4.4 µA | ibias bench, all corners |
+| slicer at rest with CLK high, added to the line above | 13.4 to 16.2 µA | 3.7 to 4.4 µA | ibias bench, all corners |
+| slicer at rest with CLK low, in place of the line above | 38.5 to 45.5 µA | 5.7 to 10.7 µA | ibias deck, latch started low, all corners |
 | oscillating, 32 MHz (H) and 8 MHz (L), tt | 250.4 µA | 94.0 µA | osc bench |
 | oscillating, worst corner | 258.3 µA (ss_hot) | 97.2 µA (ss_hot) | osc bench |
 | oscillating, 16 mismatch samples at tt | 182.6 to 283.2 µA | 80.0 to 102.8 µA | osc bench |
@@ -140,11 +141,26 @@ does not overshoot (model).
 | settled, 16 MHz (H) and 4 MHz (L), over the corners | 73 to 135 µA | 60 to 75 µA | model |
 | EN low | 0.25 nA (ss_cold) to 0.51 µA (ff_hot) | | start bench |
 
-The osc bench reads its current 1 to 4 µs after a preset at 90 % of the regulated swing, before
-the loop has cut the current to its final value, so its figures are the higher ones. The model's
-large-signal −R reads higher than the transistors', so its loop settles at less current than the
-transistors' would (`doc/model.md`, Agreement and limits). No transistor run was taken to the
-settled state, and we expect the settled current to lie between the two.
+At rest the slicer's latch holds its last decision, so a part can rest with CLK high or low, with
+EN high before the crystal swings or after it stops. With CLK low the latch turns on XP6, whose
+current flows through the XN8 and XN9 mirror that holds DEC low, so the slicer draws 1.5 to 3.3
+times as much as with CLK high. The macro then rests at 284 to 291 µA in range H and 102 to
+106 µA in range L at 1.08 V, and at up to 299 µA in range H at 1.32 V (ff_cold). The ibias bench
+starts the latch with CLK high. The CLK-low figures come from the same deck with its `.ic` on DA
+and DB swapped (DA 0.43 V, DB 0.93 V), run outside CI at the five corners on the cells of commit
+f20625c, which are those of the release run. The ibias rows are read at 1.08 V. At 1.32 V the
+core draws at most 0.7 % more, and the slicer up to 0.8 µA more with CLK high and up to 6.7 µA
+more with CLK low.
+
+The osc bench reads its current 1 to 4 µs after a preset at 90 % of the regulated swing, with the
+loop's filter node preset at its regulated value, before the loop has cut the current to its
+final value. Its figures therefore lie above the settled ones, but they are not the most the
+macro draws. During start-up, before the loop acts, the core runs at its full current, and once
+the swing passes the slicer's threshold the slicer toggles as well, so the macro draws more than
+the osc bench's figure. No bench reads that state. The model's large-signal −R reads higher than
+the transistors', so its loop settles at less current than the transistors' would (`doc/model.md`,
+Agreement and limits). No transistor run was taken to the settled state, and we expect the settled
+current to lie between the two.
 
 ## Supply ripple and noise
 
@@ -161,10 +177,14 @@ reads 25.2 ps where the worst delay gives 47.8 ps.
 A 20 MHz crystal 20 ppm from the ripple is the case where the ripple could pull the oscillation.
 Its edges swing by at most 33.6 ps (pull bench, ff_cold).
 
-The amplifier's input-referred noise at 32 MHz is 2.3 to 3.4 nV/√Hz at XIN (worst at ff_hot),
-or 11.4 to 16.6 nV/√Hz referred to a source in series with the crystal. These are estimates from
-.noise at the operating point with no swing, because ngspice's devices make no noise in a
-transient and it has no periodic noise analysis.
+The amplifier's input-referred noise at 32 MHz is 3.4 to 5.5 nV/√Hz at XIN (worst at ff_hot),
+or 11.4 to 16.6 nV/√Hz referred to a source in series with the crystal. The first figure is the
+output noise divided by the amplifier's gain from XIN to XOUT (0.78 to 1.22 over the corners),
+with C0, the pads and the feedback resistor in place and XIN held at AC ground by the test source.
+Both come from the noise bench, `signoff sim signoff/punkel.toml noise` at the five corners on
+commit f20625c with punkel_gm extracted. They are estimates from .noise at the operating point
+with no swing, because ngspice's devices make no noise in a transient and it has no periodic noise
+analysis.
 
 ## Figures
 
@@ -186,7 +206,7 @@ runs.
 | supply current, H, 32 MHz, oscillating | ≤ 300 µA | 250.4 µA | tt | extracted core |
 | supply current, L, 8 MHz, oscillating | ≤ 120 µA | 94.0 µA | tt | extracted core |
 | model's −R at 32 MHz against the transistors' | ≤ 10 % | 0.28 % | tt | model and extracted core |
-| input-referred noise at 32 MHz (stretch, .noise estimate) | ≤ 10 nV/√Hz | 3.39 nV/√Hz | ff_hot | extracted core |
+| input-referred noise at 32 MHz (stretch, .noise estimate; noise bench on f20625c) | ≤ 10 nV/√Hz | 5.51 nV/√Hz | ff_hot | extracted core |
 | edge move under ripple (stretch) | ≤ 30 ps | 62.5 ps, missed | ss_cold | extracted core |
 | envelope growth from 90 % of the regulated swing, 32 and 8 MHz | ≥ 0.1/ms | 2.15/ms (8 MHz) | ss_hot | extracted core |
 | envelope growth in the ripple bench | ≥ 0.1/ms | 1.46/ms | ss_hot | extracted core |

@@ -469,3 +469,24 @@ that release run, took 39.2 minutes and 301 CPU-minutes for the same figures (sp
 not the project, moved. CI's half hour therefore needs a cut of a tenth or more of the work to hold
 on a slow hour; the loop bench's growth read from the crystal's state rather than from sampled
 peaks, which would let it run at a 64th of the period, is the next candidate.
+
+## The datasheet misstated the rest current, the start-up current and the noise at XIN
+
+The slicer's rest current was given for one latch state only. The ibias bench starts the latch
+with DA high (CLK high), where XP7 pulls DEC up with no DC path. With DA low, XP6 feeds the XN8
+and XN9 mirror that holds DEC low, and that path conducts all the time. The ibias deck with its
+`.ic` swapped reads 38.5 to 45.5 µA in the slicer in range H at 1.08 V against 13.4 to 16.2 µA,
+so the macro can rest at up to 299 µA in range H at 1.32 V. The datasheet now gives both states.
+
+The osc bench's current was called the higher figure. It is higher than the settled current, but
+the bench presets the loop's filter node at its regulated value and never reads the full-current
+state with a swing, which is where the macro runs during start-up with the slicer toggling. The
+datasheet says so, and gives no figure for that state, since no bench reads it.
+
+The noise bench divided XOUT's noise by |V(XOUT)/V(XIN)| from an .ac of its test source, which
+sat in series with the feedback path. That ratio carries the source's own drive through C0 into
+XOUT (1.33 to 1.85 over the corners) and is no gain of the amplifier, whose gain from XIN with
+the same loads and XIN at AC ground is 0.78 to 1.22. The figure at XIN read about a third low,
+2.29 to 3.39 nV/√Hz. The bench now holds XIN at AC ground through its test source, with a 1 F
+capacitor so that the feedback resistor still sets the bias, and reads 3.41 to 5.51 nV/√Hz
+(f20625c). The series-source figure runs on its own copy of the setup and is unchanged.

@@ -169,7 +169,10 @@ cell took 50 nA into one gate, which offsets it by about 75 mV through its bias 
 Against the transconductor's 1.8 mS, under 1 uS is negligible. For the same reason the slicer's
 idle current in the ibias testbench comes from a transient that starts the latch from a known
 state (DA high, set by `.ic`). In the ibias run on the schematic at tt it reads 15.1 uA in
-range H and 4.0 uA in range L, with DA 0.45 V and 0.35 V above DB.
+range H and 4.0 uA in range L, with DA 0.45 V and 0.35 V above DB. That is the state with CLK
+high, in which XP7 holds DEC up with no DC path. A part can just as well rest with DA low, and then
+XP6 runs its current through the XN8 and XN9 mirror all the time, so the slicer draws about three
+times as much in range H (the datasheet's Supply current gives both states).
 
 The bias resistor alone accounted for about 0.57 uS at tt (1.5 Mohm seen through the coupling
 divider squared), so the pair's Miller term is only a small remainder. With 330 kohm it is about
