@@ -41,12 +41,10 @@ echo "amp_gain_32m = $&amp_gain"
 set amp_gain = $&amp_gain
 
 noise v(XOUT) Vin lin 1 32meg 32meg
-setplot noise1
 let vn = onoise_spectrum/$amp_gain*1e9
 echo "vn_32m = $&vn"
 
 noise v(XOUTS) Vser lin 1 32meg 32meg
-setplot noise2
 let vn_source = inoise_spectrum*1e9
 echo "vn_source_32m = $&vn_source"
 echo "note: vn_32m is referred to XIN through the amplifier's gain with XIN at AC ground, vn_source_32m to a source in series with the crystal; both are estimates from .noise, since ngspice devices are silent in transient"

@@ -97,7 +97,8 @@ DRC, LVS and negr_h at every corner; its layout fault is caught. The supply curr
 no swing, is 246 µA in range H and 96 µA in range L for the core with its bias and reference, plus
 15 and 4 µA for the slicer when its latch rests with CLK high (ibias at tt in the same run). The
 latch holds its last decision, and with CLK low the slicer's second stage conducts, so it then
-draws 44 and 8 µA (the datasheet's Supply current). Every transient bench presets each
+draws 44 and 8 µA (ibias deck with the latch started low, tt, run outside CI on f20625c with
+punkel_gm extracted; the datasheet's Supply current). Every transient bench presets each
 crystal at 90 % of its own regulated swing and the loop's filter node at its regulated value
 (`doc/settled_amplitude.md`, found again on the present cells with punkel_gm extracted); the osc
 bench also starts the pins and FILT at the values it ends with (`benches/pins.inc`). The loop

@@ -144,13 +144,13 @@ does not overshoot (model).
 At rest the slicer's latch holds its last decision, so a part can rest with CLK high or low, with
 EN high before the crystal swings or after it stops. With CLK low the latch turns on XP6, whose
 current flows through the XN8 and XN9 mirror that holds DEC low, so the slicer draws 1.5 to 3.3
-times as much as with CLK high. The macro then rests at 284 to 291 µA in range H and 102 to
-106 µA in range L at 1.08 V, and at up to 299 µA in range H at 1.32 V (ff_cold). The ibias bench
-starts the latch with CLK high. The CLK-low figures come from the same deck with its `.ic` on DA
-and DB swapped (DA 0.43 V, DB 0.93 V), run outside CI at the five corners on the cells of commit
-f20625c, which are those of the release run. The ibias rows are read at 1.08 V. At 1.32 V the
-core draws at most 0.7 % more, and the slicer up to 0.8 µA more with CLK high and up to 6.7 µA
-more with CLK low.
+times as much as with CLK high. The macro then rests at 284 to 291 µA in range H and 102 to 106 µA
+in range L at 1.08 V, and at up to 299 µA in range H at 1.32 V (ff_cold). The ibias bench starts
+the latch with CLK high. The CLK-low figures come from the same deck with its `.ic` on DA and DB
+swapped (DA 0.43 V, DB 0.93 V), run outside CI at the five corners on the cells of commit f20625c,
+which are those of the release run, with punkel_gm extracted. The ibias rows are read at 1.08 V. At
+1.32 V the core draws at most 0.7 % more, and the slicer up to 0.8 µA more with CLK high and up to
+6.7 µA more with CLK low.
 
 The osc bench reads its current 1 to 4 µs after a preset at 90 % of the regulated swing, with the
 loop's filter node preset at its regulated value, before the loop has cut the current to its
