@@ -490,3 +490,12 @@ the same loads and XIN at AC ground is 0.78 to 1.22. The figure at XIN read abou
 2.29 to 3.39 nV/√Hz. The bench now holds XIN at AC ground through its test source, with a 1 F
 capacitor so that the feedback resistor still sets the bias, and reads 3.41 to 5.51 nV/√Hz
 (f20625c). The series-source figure runs on its own copy of the setup and is unchanged.
+
+## Five bench time-outs sat under three times their runs
+
+In the clean-clone `.ci/run` of 1af701d the longest runs (from each run folder's command and log
+times) were ripple 13.0, start 8.0, loop 6.7, pull 3.6 and ibias 1.2 minutes against time-outs of
+25, 10, 8, 6 and 3 minutes, so a machine a third slower, or a 2-core one, would have cut them and
+failed the rows. The time-outs in `signoff/punkel.toml` now stand at 3.3 to 4 times those runs
+(ripple 45, start 30, loop and osc 24, pull and model 12, ibias 4 minutes). They are guards only.
+No figure depends on them.
